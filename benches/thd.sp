@@ -1,0 +1,47 @@
+Benga distortion and supply power at full scale, high range
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/benga_ota.spice
+.include ../build/xschem/benga_bias.spice
+.include ../build/xschem/benga_vcm.spice
+.include ../build/xschem/benga_bank.spice
+.include ../spice/benga.spice
+.param vdd=1.2
+.param vcm_shift=0
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VDIG dvdd 0 {vdd}
+
+* DIGITAL PINS
+VON pinon 0 {vdd}
+VOFF pinoff 0 0
+XDRST rst_n pinon dvdd 0 sg13g2_buf_1
+XDEN en pinon dvdd 0 sg13g2_buf_1
+XDRNG range_lo pinoff dvdd 0 sg13g2_buf_1
+
+* SOURCE, 10 kHz, 400 mVpp differential from 20 us, 1 kOhm per side
+* vcm_shift moves the source common mode off vcm for the headroom runs
+VSHIFT vcms vcm {vcm_shift}
+VSIG sig 0 sin(0 0.2 10k 20u)
+ESP sp vcms sig 0 0.5
+ESN sn vcms sig 0 -0.5
+RSP sp inp 1k
+RSN sn inn 1k
+
+* DEVICE UNDER TEST
+XDUT vdd 0 inp inn outp outn vcm en range_lo rst_n benga
+CLP outp 0 0.2p
+CLN outn 0 0.2p
+
+.control
+save v(outp) v(outn) v(vdd) i(vdd)
+tran 50n 320u 0 100n
+let vout = v(outp) - v(outn)
+let psupply = -v(vdd) * i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.dat vout psupply
+.endc
+.end

@@ -1,0 +1,18 @@
+Common-mode loop probe between two one-ports
+============================================
+
+The first common-mode loop bench opened the loop between each transconductor's output pins and the integrating node.
+The two-run probe then gave a zero denominator and no return ratio, where the hand value was about 24 dB.
+
+Cause
+-----
+
+Each transconductor sensed its common mode on the same pins that it drove.
+Cut there, the loop becomes two one-ports (the transconductor's output admittance and the node's impedance) and no controlled path crosses the probe, so the method has nothing to measure.
+
+Fix
+---
+
+benga_ota takes its common-mode sense on its own pins, senp and senn, which benga_biquad ties to the outputs.
+The bench places the probe between the node and those gates, where the loop is one-way, and the probe then gave 30 dB of loop gain at node A with a 6.5 MHz crossing.
+The adaptive-bias loops are opened the same way at the ga/fa and gb/fb ports of benga_adabias, which benga_ota joins.

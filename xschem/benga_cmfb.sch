@@ -1,0 +1,223 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -440 -400 0 1 {name=p1 lab=vdd}
+C {lab_pin.sym} -380 -400 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {iopin.sym} -440 -360 0 1 {name=p2 lab=vss}
+C {lab_pin.sym} -380 -360 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {ipin.sym} -440 -320 0 0 {name=p3 lab=senp}
+C {lab_pin.sym} -380 -320 0 1 {name=l3 sig_type=std_logic lab=senp}
+C {ipin.sym} -440 -280 0 0 {name=p4 lab=senn}
+C {lab_pin.sym} -380 -280 0 1 {name=l4 sig_type=std_logic lab=senn}
+C {ipin.sym} -440 -240 0 0 {name=p5 lab=vcm}
+C {lab_pin.sym} -380 -240 0 1 {name=l5 sig_type=std_logic lab=vcm}
+C {ipin.sym} -440 -200 0 0 {name=p6 lab=pb}
+C {lab_pin.sym} -380 -200 0 1 {name=l6 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -440 -160 0 0 {name=l7 sig_type=std_logic lab=cx}
+C {opin.sym} -380 -160 0 0 {name=p7 lab=cx}
+C {sg13g2_pr/sg13_lv_pmos.sym} 110 -320 0 1 {name=MT1
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 410 -320 0 0 {name=MT2
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -60 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 260 -320 0 0 {name=l9 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -170 0 0 {name=MC1
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 1 {name=MC2
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -170 0 0 {name=MC4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -170 0 1 {name=MC3
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_wire.sym} 40 -240 0 0 {name=l10 sig_type=std_logic lab=c1}
+C {lab_wire.sym} 480 -240 0 0 {name=l11 sig_type=std_logic lab=c2}
+C {lab_pin.sym} -80 -170 0 0 {name=l12 sig_type=std_logic lab=senp}
+C {lab_pin.sym} 600 -170 0 1 {name=l13 sig_type=std_logic lab=senn}
+C {lab_wire.sym} 260 -170 0 0 {name=l14 sig_type=std_logic lab=vcm}
+C {lab_wire.sym} 440 -70 0 0 {name=l15 sig_type=std_logic lab=cy}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MDY
+l=4u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=MDX
+l=4u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 0 120 0 1 {name=RDY
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
+C {sg13g2_pr/rppd.sym} 260 120 0 0 {name=RDX
+w=0.5u
+l=50u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
+C {lab_pin.sym} 640 -50 0 1 {name=l16 sig_type=std_logic lab=cx}
+C {lab_wire.sym} 0 60 0 0 {name=l17 sig_type=std_logic lab=ry}
+C {lab_wire.sym} 260 60 0 1 {name=l18 sig_type=std_logic lab=rx}
+C {lab_pin.sym} -60 220 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {capa.sym} 120 -20 0 0 {name=C2
+m=1
+value=2f}
+C {capa.sym} 600 -20 0 0 {name=C1
+m=1
+value=2f}
+T {DIFFERENCE PAIRS} -60 -500 0 0 0.4 0.4 {}
+T {one 0.5 uA unit each} 150 -385 0 0 0.25 0.25 {}
+T {sense gates on the outputs
+reference gates on vcm} 640 -200 0 0 0.25 0.25 {}
+T {DIODE LOADS} -320 -10 0 0 0.4 0.4 {}
+T {unit NMOS and resistor
+copied into the fold sinks} 640 40 0 0 0.25 0.25 {}
+T {estimated wire loads} -60 240 0 0 0.25 0.25 {}
+N -440 -400 -380 -400 {lab=vdd}
+N -440 -360 -380 -360 {lab=vss}
+N -440 -320 -380 -320 {lab=senp}
+N -440 -280 -380 -280 {lab=senn}
+N -440 -240 -380 -240 {lab=vcm}
+N -440 -200 -380 -200 {lab=pb}
+N -440 -160 -380 -160 {lab=cx}
+N 90 -420 90 -370 {lab=vdd}
+N 90 -370 90 -350 {lab=vdd}
+N 430 -420 430 -370 {lab=vdd}
+N 430 -370 430 -350 {lab=vdd}
+N -60 -420 90 -420 {lab=vdd}
+N 90 -420 430 -420 {lab=vdd}
+N 80 -320 90 -320 {lab=vdd}
+N 80 -370 80 -320 {lab=vdd}
+N 80 -370 90 -370 {lab=vdd}
+N 430 -320 440 -320 {lab=vdd}
+N 440 -370 440 -320 {lab=vdd}
+N 430 -370 440 -370 {lab=vdd}
+N 130 -320 260 -320 {lab=pb}
+N 260 -320 390 -320 {lab=pb}
+N 90 -290 90 -240 {lab=c1}
+N 430 -290 430 -240 {lab=c2}
+N 0 -240 0 -210 {lab=c1}
+N 0 -210 0 -200 {lab=c1}
+N 0 -240 40 -240 {lab=c1}
+N 40 -240 90 -240 {lab=c1}
+N 90 -240 180 -240 {lab=c1}
+N 180 -240 180 -210 {lab=c1}
+N 180 -210 180 -200 {lab=c1}
+N 340 -240 340 -210 {lab=c2}
+N 340 -210 340 -200 {lab=c2}
+N 340 -240 430 -240 {lab=c2}
+N 430 -240 480 -240 {lab=c2}
+N 480 -240 520 -240 {lab=c2}
+N 520 -240 520 -210 {lab=c2}
+N 520 -210 520 -200 {lab=c2}
+N 0 -170 10 -170 {lab=c1}
+N 10 -210 10 -170 {lab=c1}
+N 0 -210 10 -210 {lab=c1}
+N 170 -170 180 -170 {lab=c1}
+N 170 -210 170 -170 {lab=c1}
+N 170 -210 180 -210 {lab=c1}
+N 340 -170 350 -170 {lab=c2}
+N 350 -210 350 -170 {lab=c2}
+N 340 -210 350 -210 {lab=c2}
+N 510 -170 520 -170 {lab=c2}
+N 510 -210 510 -170 {lab=c2}
+N 510 -210 520 -210 {lab=c2}
+N -80 -170 -40 -170 {lab=senp}
+N 560 -170 600 -170 {lab=senn}
+N 220 -170 260 -170 {lab=vcm}
+N 260 -170 300 -170 {lab=vcm}
+N 180 -140 180 -100 {lab=cx}
+N 180 -100 260 -100 {lab=cx}
+N 260 -100 340 -100 {lab=cx}
+N 340 -140 340 -100 {lab=cx}
+N 0 -140 0 -70 {lab=cy}
+N 0 -70 120 -70 {lab=cy}
+N 120 -70 440 -70 {lab=cy}
+N 440 -70 520 -70 {lab=cy}
+N 520 -140 520 -70 {lab=cy}
+N 0 -70 0 -50 {lab=cy}
+N 0 -50 0 -30 {lab=cy}
+N -40 -50 -40 0 {lab=cy}
+N -40 -50 0 -50 {lab=cy}
+N 260 -100 260 -50 {lab=cx}
+N 260 -50 260 -30 {lab=cx}
+N 300 -50 300 0 {lab=cx}
+N 260 -50 300 -50 {lab=cx}
+N 300 -50 600 -50 {lab=cx}
+N 600 -50 640 -50 {lab=cx}
+N 0 30 0 60 {lab=ry}
+N 0 60 0 90 {lab=ry}
+N 260 30 260 60 {lab=rx}
+N 260 60 260 90 {lab=rx}
+N 0 150 0 220 {lab=vss}
+N 260 150 260 220 {lab=vss}
+N 0 0 10 0 {lab=vss}
+N 10 0 10 40 {lab=vss}
+N 10 40 20 40 {lab=vss}
+N 20 40 20 220 {lab=vss}
+N 250 0 260 0 {lab=vss}
+N 250 0 250 40 {lab=vss}
+N 240 40 250 40 {lab=vss}
+N 240 40 240 220 {lab=vss}
+N -60 220 0 220 {lab=vss}
+N 0 220 20 220 {lab=vss}
+N 20 220 120 220 {lab=vss}
+N 120 220 240 220 {lab=vss}
+N 240 220 260 220 {lab=vss}
+N 260 220 600 220 {lab=vss}
+N 120 -70 120 -50 {lab=cy}
+N 120 10 120 220 {lab=vss}
+N 600 10 600 220 {lab=vss}

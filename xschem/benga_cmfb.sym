@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+L 4 -40 -80 -40 -60 {}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=vdd dir=inout}
+T {vdd} -36 -56 0 0 0.2 0.2 {}
+L 4 -40 60 -40 80 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=vss dir=inout}
+T {vss} -36 44 0 0 0.2 0.2 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=senp dir=in}
+T {senp} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=senn dir=in}
+T {senn} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vcm dir=in}
+T {vcm} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=pb dir=in}
+T {pb} -75 14 0 0 0.2 0.2 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=cx dir=out}
+T {cx} 75 -46 0 1 0.2 0.2 {}
+T {@symname} 0 -90 0 0 0.25 0.25 {}
+T {@name} 0 68 0 0 0.2 0.2 {}

@@ -1,0 +1,7 @@
+# The kit's rc reads PDK from the environment, which may name another kit
+set ::env(PDK) ihp-sg13g2
+
+source $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# PROJECT CELLS
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
