@@ -36,10 +36,10 @@ RSN sn inn 1k
 EHOLD hold 0 vcm 0 1
 VOP outp hold 0
 VON2 outn hold 0
-XOTA vdd 0 inp inn outp outn outp outn vcm ib benga_ota
+XOTA vdd 0 inp inn outp outn outp outn vcm ib on benga_ota
 
 * ADAPTIVE BIAS UNDER TEST
-XADA vdd 0 inp inn xota.nb ga gb fa fb tailp tailn foldp foldn benga_adabias
+XADA vdd 0 inp inn xota.nb ga gb fa fb tailp tailn foldp foldn on benga_adabias
 VPA fa ga dc 0 ac {va}
 IPA 0 fa dc 0 ac {ia}
 VPB fb gb dc 0 ac {vb}

@@ -30,10 +30,10 @@ XBIASH vdd 0 on on_n ih1 ih2 ih3 ih4 benga_bias
 XVCMH vdd 0 on on_n vcmh benga_vcm
 RSPH vcmh inph 1k
 RSNH vcmh innh 1k
-XH1 vdd 0 inph innh aph anh saph sanh vcmh ih1 benga_ota
-XH2 vdd 0 outnh outph aph anh saph sanh vcmh ih2 benga_ota
-XH4 vdd 0 anh aph aph anh saph sanh vcmh ih4 benga_ota
-XH3 vdd 0 aph anh outph outnh sbph sbnh vcmh ih3 benga_ota
+XH1 vdd 0 inph innh aph anh saph sanh vcmh ih1 on benga_ota
+XH2 vdd 0 outnh outph aph anh saph sanh vcmh ih2 on benga_ota
+XH4 vdd 0 anh aph aph anh saph sanh vcmh ih4 on benga_ota
+XH3 vdd 0 aph anh outph outnh sbph sbnh vcmh ih3 on benga_ota
 XCAH1 aph anh cap_cmim w=22.3u l=22.3u m=1
 XCAH2 anh aph cap_cmim w=22.3u l=22.3u m=1
 XCBH1 outph outnh cap_cmim w=30.4u l=30.4u m=1
@@ -56,10 +56,10 @@ XBIASL vdd 0 on on_n il1 il2 il3 il4 benga_bias
 XVCML vdd 0 on on_n vcml benga_vcm
 RSPL vcml inpl 1k
 RSNL vcml innl 1k
-XL1 vdd 0 inpl innl apl anl sapl sanl vcml il1 benga_ota
-XL2 vdd 0 outnl outpl apl anl sapl sanl vcml il2 benga_ota
-XL4 vdd 0 anl apl apl anl sapl sanl vcml il4 benga_ota
-XL3 vdd 0 apl anl outpl outnl sbpl sbnl vcml il3 benga_ota
+XL1 vdd 0 inpl innl apl anl sapl sanl vcml il1 on benga_ota
+XL2 vdd 0 outnl outpl apl anl sapl sanl vcml il2 on benga_ota
+XL4 vdd 0 anl apl apl anl sapl sanl vcml il4 on benga_ota
+XL3 vdd 0 apl anl outpl outnl sbpl sbnl vcml il3 on benga_ota
 XCAL1 apl anl cap_cmim w=22.3u l=22.3u m=1
 XCAL2 anl apl cap_cmim w=22.3u l=22.3u m=1
 XCBL1 outpl outnl cap_cmim w=30.4u l=30.4u m=1

@@ -35,7 +35,7 @@ RSN sn inn 1k
 EHOLD hold 0 vcm 0 1
 VOP outp hold 0
 VON2 outn hold 0
-XDUT vdd 0 inp inn outp outn outp outn vcm ib benga_ota
+XDUT vdd 0 inp inn outp outn outp outn vcm ib on benga_ota
 
 .control
 save i(vop) i(von2)

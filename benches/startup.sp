@@ -34,8 +34,11 @@ CLP outp 0 0.2p
 CLN outn 0 0.2p
 
 .control
-save v(vcm) v(outp) v(outn) v(xdut.xbq.ap) v(xdut.xbq.an) v(xdut.ib1)
+save v(vcm) v(outp) v(outn) v(xdut.xbq.ap) v(xdut.xbq.an) v(xdut.ib1) i(vdd)
 tran 20n 140u 0 100n
+meas tran off_current avg i(vdd) from=70u to=79u
+let off_ua = -1e6 * off_current
+echo "off_ua = $&off_ua"
 let vcm_ref = v(vcm)
 let cm_out = (v(outp) + v(outn)) / 2
 let cm_node_a = (v(xdut.xbq.ap) + v(xdut.xbq.an)) / 2

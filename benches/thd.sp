@@ -36,8 +36,15 @@ CLP outp 0 0.2p
 CLN outn 0 0.2p
 
 .control
-save v(outp) v(outn) v(vdd) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) v(vcm)
 tran 50n 320u 0 100n
+let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran cm_idle avg cm_error from=5u to=19u
+meas tran cm_full avg cm_error from=120u to=320u
+let cm_idle_mv = 1000 * cm_idle
+let cm_full_mv = 1000 * cm_full
+echo "cm_idle_mv = $&cm_idle_mv"
+echo "cm_full_mv = $&cm_full_mv"
 let vout = v(outp) - v(outn)
 let psupply = -v(vdd) * i(vdd)
 set wr_singlescale

@@ -1,7 +1,7 @@
 Adaptive sink copy out of saturation
 ====================================
 
-Raising the fold-sink degeneration from about 50 mV to about 100 mV for noise cut the flat Gm range of one transconductor from 300 to 160 mVpp at the typical corner.
+Raising the fold-sink degeneration from about 50 mV to about 100 mV for noise cut the flat Gm range of one transconductor from 300 to 160 mVpp, in a DC sweep of the SPICE prototype at tt with an ideal bias current.
 
 Cause
 -----
@@ -14,4 +14,4 @@ Fix
 ---
 
 The copies keep a light degeneration (eight 12 um rppd segments against 50 um in the main sinks), since their idle current, and so their noise, is small.
-The flat range went back to 360 mVpp at the same Gm.
+The same sweep then gave 360 mVpp at the same Gm.

@@ -1,7 +1,7 @@
 Common-mode feedback with the wrong sign
 ========================================
 
-The first biquad operating point put node A at 0.78 V and node B at 0.14 V, with vcm at 0.45 V.
+The first operating point of the biquad (the SPICE prototype of the transconductor, before its schematic entry, at tt with ideal 0.5 uA bias currents) put node A at 0.78 V and node B at 0.14 V, with vcm at 0.45 V.
 
 Cause
 -----
@@ -14,4 +14,4 @@ Fix
 ---
 
 The share is now mirrored from the diode on the reference side (the vcm gates' drains), whose current rises with the output common mode.
-The next run of the same deck settled both nodes at 0.463 V with 24 dB of common-mode loop gain.
+The next run of the same prototype deck settled both nodes at 0.463 V.

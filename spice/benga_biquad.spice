@@ -1,12 +1,12 @@
-.subckt benga_biquad vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 bank clear
+.subckt benga_biquad vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 on bank clear
 
 * INTEGRATOR A: input, feedback and damping
-XOTA1 vdd vss inp inn ap an ap an vcm ib1 benga_ota
-XOTA2 vdd vss outn outp ap an ap an vcm ib2 benga_ota
-XOTA4 vdd vss an ap ap an ap an vcm ib4 benga_ota
+XOTA1 vdd vss inp inn ap an ap an vcm ib1 on benga_ota
+XOTA2 vdd vss outn outp ap an ap an vcm ib2 on benga_ota
+XOTA4 vdd vss an ap ap an ap an vcm ib4 on benga_ota
 
 * INTEGRATOR B
-XOTA3 vdd vss ap an outp outn outp outn vcm ib3 benga_ota
+XOTA3 vdd vss ap an outp outn outp outn vcm ib3 on benga_ota
 
 * FIXED CAPACITORS
 * Anti-parallel halves give both nodes the same plate parasitics. C_B = 2 C_A for

@@ -18,6 +18,9 @@ C {ipin.sym} -700 -520 0 0 {name=p6 lab=fa}
 C {lab_pin.sym} -640 -520 0 1 {name=l6 sig_type=std_logic lab=fa}
 C {ipin.sym} -700 -480 0 0 {name=p7 lab=fb}
 C {lab_pin.sym} -640 -480 0 1 {name=l7 sig_type=std_logic lab=fb}
+C {ipin.sym} -700 -200 0 0 {name=p14 lab=on}
+C {lab_pin.sym} -640 -200 0 1 {name=l100 sig_type=std_logic lab=on}
+N -700 -200 -640 -200 {lab=on}
 C {lab_pin.sym} -700 -440 0 0 {name=l8 sig_type=std_logic lab=ga}
 C {opin.sym} -640 -440 0 0 {name=p8 lab=ga}
 C {lab_pin.sym} -700 -400 0 0 {name=l9 sig_type=std_logic lab=gb}
@@ -56,7 +59,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 -240 0 1 {name=R7A
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -114,7 +117,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 800 -240 0 0 {name=R7B
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -203,32 +206,32 @@ spiceprefix=X
 C {lab_pin.sym} 2020 -620 0 0 {name=l36 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2380 -620 0 1 {name=l37 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -360 0 1 {name=M14A
-l=4u
-w=1.5u
+l=8u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -360 0 1 {name=M13
-l=4u
-w=1.5u
+l=8u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -360 0 0 {name=M14B
-l=4u
-w=1.5u
+l=8u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1960 -240 0 0 {name=R14A
-w=0.5u
-l=12u
+w=1u
+l=24u
 model=rppd
 body=vss
 spiceprefix=X
@@ -237,8 +240,8 @@ m=1
 }
 C {lab_wire.sym} 1960 -300 0 1 {name=l38 sig_type=std_logic lab=rsa}
 C {sg13g2_pr/rppd.sym} 2200 -240 0 0 {name=R13
-w=0.5u
-l=12u
+w=1u
+l=24u
 model=rppd
 body=vss
 spiceprefix=X
@@ -247,8 +250,8 @@ m=1
 }
 C {lab_wire.sym} 2200 -300 0 1 {name=l39 sig_type=std_logic lab=rd}
 C {sg13g2_pr/rppd.sym} 2460 -240 0 1 {name=R14B
-w=0.5u
-l=12u
+w=1u
+l=24u
 model=rppd
 body=vss
 spiceprefix=X
@@ -297,8 +300,9 @@ T {tail copies, half of M10} 1040 -780 0 0 0.25 0.25 {}
 T {fold-sink copy} 2040 -780 0 0 0.25 0.25 {}
 T {sink copies} 2560 -420 0 0 0.25 0.25 {}
 T {Light degeneration keeps M14A and
-M14B saturated at the peak
-adaptive current.} 2560 -380 0 0 0.22 0.22 {}
+M14B saturated at the peak adaptive
+current. Four times the unit area
+for matching.} 2560 -380 0 0 0.22 0.22 {}
 T {ESTIMATED WIRE LOADS} -680 -130 0 0 0.4 0.4 {}
 N -700 -720 -640 -720 {lab=vdd}
 N -700 -680 -640 -680 {lab=vss}
@@ -345,7 +349,18 @@ N 200 -460 200 -450 {lab=ya}
 N 190 -420 200 -420 {lab=ya}
 N 190 -460 190 -420 {lab=ya}
 N 190 -460 200 -460 {lab=ya}
-N 200 -390 200 -140 {lab=vss}
+N 200 -390 200 -330 {lab=za}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -300 0 0 {name=MS9A
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -300 0 0 {name=l110 sig_type=std_logic lab=on}
+C {lab_pin.sym} 200 -300 0 1 {name=l111 sig_type=std_logic lab=vss}
+N 200 -270 200 -140 {lab=vss}
 N 240 -420 280 -420 {lab=inn}
 N 800 -720 800 -660 {lab=vdd}
 N 800 -660 800 -650 {lab=vdd}
@@ -379,7 +394,18 @@ N 600 -460 600 -450 {lab=yb}
 N 600 -420 610 -420 {lab=yb}
 N 610 -460 610 -420 {lab=yb}
 N 600 -460 610 -460 {lab=yb}
-N 600 -390 600 -140 {lab=vss}
+N 600 -390 600 -330 {lab=zb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -300 0 0 {name=MS9B
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 560 -300 0 0 {name=l112 sig_type=std_logic lab=on}
+C {lab_pin.sym} 600 -300 0 1 {name=l113 sig_type=std_logic lab=vss}
+N 600 -270 600 -140 {lab=vss}
 N 520 -420 560 -420 {lab=inp}
 N 1100 -720 1100 -660 {lab=vdd}
 N 1100 -660 1100 -650 {lab=vdd}
@@ -499,3 +525,32 @@ N -640 60 -540 60 {lab=vss}
 N -540 60 -440 60 {lab=vss}
 N -440 60 -340 60 {lab=vss}
 N -340 60 -240 60 {lab=vss}
+T {POWER-DOWN} -440 -1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -900 0 0 {name=MG1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -930 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 -900 0 0 {name=l102 sig_type=std_logic lab=on}
+C {lab_pin.sym} -380 -900 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -870 0 1 {name=l104 sig_type=std_logic lab=ga}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -900 0 0 {name=MG2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -180 -930 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 -900 0 0 {name=l106 sig_type=std_logic lab=on}
+C {lab_pin.sym} -180 -900 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -870 0 1 {name=l108 sig_type=std_logic lab=gb}
+T {Off, the follower gates go to vdd and the shaper
+switches MS9A, MS9B open. Inputs then sit near 0 V
+with vcm, and the followers and shapers would
+conduct from vdd through R9 otherwise.} -440 -830 0 0 0.2 0.2 {}

@@ -52,3 +52,6 @@ B 5 97.5 57.5 102.5 62.5 {name=sn dir=out}
 T {sn} 75 54 0 1 0.2 0.2 {}
 T {@symname} 0 -130 0 0 0.25 0.25 {}
 T {@name} 0 108 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=on dir=in}
+T {on} -75 -26 0 0 0.2 0.2 {}

@@ -75,16 +75,16 @@ C {lab_pin.sym} 600 -170 0 1 {name=l13 sig_type=std_logic lab=senn}
 C {lab_wire.sym} 260 -170 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_wire.sym} 440 -70 0 0 {name=l15 sig_type=std_logic lab=cy}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MDY
-l=4u
-w=1.5u
+l=2u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=MDX
-l=4u
-w=1.5u
+l=2u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -92,7 +92,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 120 0 1 {name=RDY
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -101,7 +101,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 260 120 0 0 {name=RDX
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -123,8 +123,9 @@ T {one 0.5 uA unit each} 150 -385 0 0 0.25 0.25 {}
 T {sense gates on the outputs
 reference gates on vcm} 640 -200 0 0 0.25 0.25 {}
 T {DIODE LOADS} -320 -10 0 0 0.4 0.4 {}
-T {unit NMOS and resistor
-copied into the fold sinks} 640 40 0 0 0.25 0.25 {}
+T {unit W/L and resistor, copied into
+the fold sinks, at a quarter of the
+unit area for a fast cx node} 640 40 0 0 0.25 0.25 {}
 T {estimated wire loads} -60 240 0 0 0.25 0.25 {}
 N -440 -400 -380 -400 {lab=vdd}
 N -440 -360 -380 -360 {lab=vss}

@@ -24,6 +24,9 @@ C {ipin.sym} -600 -480 0 0 {name=p9 lab=vcm}
 C {lab_pin.sym} -540 -480 0 1 {name=l9 sig_type=std_logic lab=vcm}
 C {ipin.sym} -600 -440 0 0 {name=p10 lab=ibias}
 C {lab_pin.sym} -540 -440 0 1 {name=l10 sig_type=std_logic lab=ibias}
+C {ipin.sym} -600 -400 0 0 {name=p11 lab=on}
+C {lab_pin.sym} -540 -400 0 1 {name=l100 sig_type=std_logic lab=on}
+N -600 -400 -540 -400 {lab=on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -720 0 1 {name=MPB
 l=4u
 w=4u
@@ -51,7 +54,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 120 -440 0 0 {name=RNB
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -70,7 +73,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 440 -440 0 1 {name=RNP
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -80,7 +83,7 @@ m=1
 C {lab_wire.sym} 440 -500 0 0 {name=l14 sig_type=std_logic lab=rnp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -720 0 1 {name=MPL
 l=10u
-w=0.8u
+w=0.83u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -97,7 +100,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 680 -440 0 1 {name=RNQ
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -134,11 +137,11 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1020 -440 0 0 {name=RNC
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=15
+b=23
 m=1
 }
 C {lab_wire.sym} 1020 -500 0 1 {name=l20 sig_type=std_logic lab=rnc}
@@ -178,7 +181,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -220 0 1 {name=RS1
 w=3u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -187,8 +190,8 @@ m=1
 }
 C {lab_wire.sym} 1340 -280 0 0 {name=l23 sig_type=std_logic lab=rs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -340 0 1 {name=MF1
-l=4u
-w=1.5u
+l=2u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,7 +199,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1540 -220 0 0 {name=RF1
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -246,7 +249,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -220 0 0 {name=RS2
 w=3u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -255,8 +258,8 @@ m=1
 }
 C {lab_wire.sym} 2440 -280 0 1 {name=l33 sig_type=std_logic lab=rs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -340 0 0 {name=MF2
-l=4u
-w=1.5u
+l=2u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -264,7 +267,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2240 -220 0 1 {name=RF2
 w=0.5u
-l=50u
+l=25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -353,6 +356,7 @@ C {lab_pin.sym} 1830 180 0 1 {name=l62 sig_type=std_logic lab=d2}
 C {lab_wire.sym} 1820 40 0 0 {name=l63 sig_type=std_logic lab=ga}
 C {lab_wire.sym} 1820 80 0 0 {name=l64 sig_type=std_logic lab=gb}
 C {benga_adabias.sym} 1690 120 0 0 {name=XADA}
+C {lab_pin.sym} 1590 100 0 0 {name=l101 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2310 20 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2310 220 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2250 80 0 0 {name=l67 sig_type=std_logic lab=senp}
@@ -391,10 +395,11 @@ T {0.5 uA reference} -80 -310 0 0 0.25 0.25 {}
 T {sink bias nb} 100 -310 0 0 0.25 0.25 {}
 T {load bias pl} 400 -310 0 0 0.25 0.25 {}
 T {cascode bias pcas} 640 -310 0 0 0.25 0.25 {}
-T {The ncas branch sets the fold node one unit
-drop above the sink resistor, so the sinks
-keep about 0.1 V, PTAT like the rest of
-the constant-gm bias.} 920 -310 0 0 0.22 0.22 {}
+T {The ncas diode sits on three unit resistors,
+so the sinks keep about 0.14 V over their
+resistor at 27 C, PTAT like the rest
+of the constant-gm bias. That leaves the
+cascodes room at 85 C and 1.14 V.} 920 -310 0 0 0.22 0.22 {}
 T {INPUT PAIR AND FOLD} 1220 -900 0 0 0.4 0.4 {}
 T {split tails, two 0.5 uA units each} 1620 -905 0 0 0.25 0.25 {}
 T {Moderate inversion keeps 0.155 V of headroom at 1.14 V
@@ -404,12 +409,14 @@ bulk tied to source} 1770 -530 0 0 0.25 0.25 {}
 T {four rppd segments a half} 1770 -465 0 0 0.25 0.25 {}
 T {About 61.5 kOhm a half, which with 2/gm
 sets Gm near 5.7 uS.} 1770 -435 0 0 0.22 0.22 {}
-T {CMFB share, one unit, twice R} 1770 -330 0 0 0.25 0.25 {}
+T {CMFB share, one unit in W/L, twice R.
+A quarter of the unit area keeps the cx
+pole well above node A's loop crossing.} 1770 -330 0 0 0.25 0.25 {}
 T {long loads, low noise} 2660 -735 0 0 0.25 0.25 {}
 T {load cascodes} 2660 -615 0 0 0.25 0.25 {}
 T {fold cascodes} 2660 -515 0 0 0.25 0.25 {}
 T {fold sinks, six units
-0.1 V across RS1, RS2 for noise} 2660 -370 0 0 0.25 0.25 {}
+50 mV across RS1, RS2 for noise} 2660 -370 0 0 0.25 0.25 {}
 T {ADAPTIVE BIAS AND CMFB} 1490 -80 0 0 0.4 0.4 {}
 T {follower loops closed here} 1860 25 0 0 0.25 0.25 {}
 T {adaptive tail bias} 1610 270 0 0 0.25 0.25 {}

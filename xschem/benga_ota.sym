@@ -43,3 +43,6 @@ B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=in}
 T {ibias} -75 34 0 0 0.2 0.2 {}
 T {@symname} 0 -110 0 0 0.25 0.25 {}
 T {@name} 0 88 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=on dir=in}
+T {on} -75 54 0 0 0.2 0.2 {}
