@@ -16,29 +16,39 @@ The whole circuit is first-cut transistors, simulated from its schematics; no bl
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/benga.toml` on 2026-12-23 (SIGNOFF OPEN), simulated on the schematic netlists with estimated wire loads.
+Every figure below comes from the `signoff run signoff/benga.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN), simulated on the schematic netlists with estimated wire loads.
 Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and MIM worst case) and ff_hot (ff, 1.26 V, 85 C, best case).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_high, cutoff in the high range (kHz) | 337.5 to 562.5 | 434.1 | 365.8 | 530.3 | met |
-| f0_ratio, high over low range | 3.6 to 4.4 | 4.001 | 4.020 | 3.968 | met |
-| thd_high, 10 kHz, 400 mVpp (dB) | at most -40 | -79.9 | -58.8 | -53.8 | met on the schematic; the extracted core is not drawn yet |
-| gm_linear, flat Gm range of one benga_ota (mVpp) | at least 300 | 491.4 | | | met at tt, the only corner the specification names |
-| noise, input-referred, 1 kHz to 1 MHz (uVrms) | at most 300 | 202.8 | | | met |
-| power at full scale (uW) | at most 400 | 67.7 | | | met |
-| cmfb_pm, weakest common-mode loop (deg) | at least 45 | 61.7 | 59.8 | 70.3 | met |
-| adabias_pm, weakest follower loop, inputs up to +-200 mV (deg) | at least 45 | 80.7 | 77.3 | 86.8 | met |
-| startup, supply ramp or enable to settled (us) | at most 50 | 12.2 | 12.5 | 13.5 | met |
-| function_tt and function, rejection at 4 f0 (dB) | at least 18 | 25.2 | 28.2 | 21.6 | met |
-| thd_high_typ, stretch (dB) | at most -50 | -79.9 | | | met |
-| offset, stretch, sigma of 30 samples (mV) | at most 3 | 5.15 | | | **unmet** (stretch, gates nothing) |
-| thd_mismatch, project row, worst of 10 samples (dB) | at most -40 | -58.6 | | | met |
+| f0_high, cutoff in the high range (kHz) | 337.5 to 562.5 | 432.3 | 364.5 | 523.2 | met |
+| f0_ratio, high over low range | 3.6 to 4.4 | 4.001 | 4.019 | 3.967 | met |
+| thd_high, 10 kHz, 400 mVpp (dB) | at most -40 | -78.1 | -55.1 | -62.3 | met on the schematic; the extracted core is not drawn yet |
+| gm_linear, flat Gm range of one benga_ota (mVpp) | at least 300 | 385.2 | | | met at tt, the only corner the specification names |
+| noise, input-referred, 1 kHz to 1 MHz (uVrms) | at most 300 | 211.7 | | | met |
+| power at full scale (uW) | at most 400 | 68.0 | | | met |
+| cmfb_pm, weakest common-mode loop (deg) | at least 45 | 76.5 | 74.9 | 85.8 | met |
+| adabias_pm, weakest follower loop, inputs up to +-200 mV (deg) | at least 45 | 80.8 | 77.5 | 86.5 | met |
+| startup, supply ramp or enable to settled (us) | at most 50 | 11.9 | 12.2 | 13.0 | met |
+| function_tt and function, rejection at 4 f0 (dB) | at least 18 | 25.2 | 28.3 | 21.7 | met |
+| thd_high_typ, stretch (dB) | at most -50 | -78.1 | | | met |
+| offset, stretch, sigma of 30 samples (mV) | at most 3 | 5.21 | | | **unmet** (stretch, gates nothing) |
+| thd_mismatch, project row, worst of 10 samples (dB) | at most -40 | -56.3 | | | met |
 | model_f0, Verilog-A model against transistors (%) | -3 to 3 | | | | **pending**: the model is not built |
 | ctrl_bench, ctrl_slack, ctrl_routed | 0 failures, slack at least 0, 0 violations | | | | **pending**: the logic bench and flow are not built |
 
-Idle power at tt is printed beside the full-scale figure by the thd bench.
+The same run printed these figures beside the rows, with no limit of their own:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| idle supply power (uW) | 66.1 | 47.1 | 99.1 |
+| supply current with en low (uA) | 0.12 | 0.09 | 0.60 |
+| output common mode minus vcm, idle (mV) | 1.9 | 10.5 | -17.4 |
+| output common mode minus vcm, full scale (mV) | 4.3 | 28.2 | -26.9 |
+
 signoff/pending lists every open item with its reason, and CI prints it.
+The job bench starts in power-down, where the transconductors' inner nodes carry no current, so its operating point converges only through ngspice's transient fallback, which signoff notes.
+Runs between the CI corners are recorded in doc/crossings.rst.
 The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and each design failure met on the way has its own note in doc/.
 
 ## Ports
