@@ -1,5 +1,5 @@
 Benga adaptive-bias loop gain, idle and at large differential input
-* A second benga_adabias shares the inputs and the nb bias of a working
+* A second benga_adabias shares the inputs and the ibias bias of a working
 * transconductor and has its follower loops opened at its ga/fa and gb/fb ports.
 * Its tail and sink copies feed sources that follow the transconductor's own tail
 * and fold nodes. Both loops are measured at five differential inputs.
@@ -39,7 +39,7 @@ VON2 outn hold 0
 XOTA vdd 0 inp inn outp outn outp outn vcm ib on benga_ota
 
 * ADAPTIVE BIAS UNDER TEST
-XADA vdd 0 inp inn xota.nb ga gb fa fb tailp tailn foldp foldn on benga_adabias
+XADA vdd 0 inp inn ib ga gb fa fb tailp tailn foldp foldn on benga_adabias
 VPA fa ga dc 0 ac {va}
 IPA 0 fa dc 0 ac {ia}
 VPB fb gb dc 0 ac {vb}

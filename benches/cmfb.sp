@@ -1,7 +1,6 @@
 Benga common-mode loop gain at node A and node B, both ranges
-* The biquad is wired here as in benga_biquad, with each node's sense pins taken
-* apart from the node through a loop probe (series voltage plus shunt current, two
-* runs each). Every transconductor stays in place and loads its nodes.
+* A loop probe (series voltage plus shunt current, two runs each) stands between
+* each node of benga_biquad and its sense ports, which the top level ties together.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,6 +8,7 @@ Benga common-mode loop gain at node A and node B, both ranges
 .include ../build/xschem/benga_bias.spice
 .include ../build/xschem/benga_vcm.spice
 .include ../build/xschem/benga_bank.spice
+.include ../spice/benga_biquad.spice
 .param vdd=1.2
 .param va=1 ia=0 vb=0 ib=0
 
@@ -30,16 +30,8 @@ XBIASH vdd 0 on on_n ih1 ih2 ih3 ih4 benga_bias
 XVCMH vdd 0 on on_n vcmh benga_vcm
 RSPH vcmh inph 1k
 RSNH vcmh innh 1k
-XH1 vdd 0 inph innh aph anh saph sanh vcmh ih1 on benga_ota
-XH2 vdd 0 outnh outph aph anh saph sanh vcmh ih2 on benga_ota
-XH4 vdd 0 anh aph aph anh saph sanh vcmh ih4 on benga_ota
-XH3 vdd 0 aph anh outph outnh sbph sbnh vcmh ih3 on benga_ota
-XCAH1 aph anh cap_cmim w=22.3u l=22.3u m=1
-XCAH2 anh aph cap_cmim w=22.3u l=22.3u m=1
-XCBH1 outph outnh cap_cmim w=30.4u l=30.4u m=1
-XCBH2 outnh outph cap_cmim w=30.4u l=30.4u m=1
-XBAH aph anh bankh clearh 0 benga_bank w=39.5u l=39.5u
-XBBH outph outnh bankh clearh 0 benga_bank w=53.8u l=53.8u
+XBQH vdd 0 inph innh outph outnh aph anh saph sanh sbph sbnh
++ vcmh ih1 ih2 ih3 ih4 on bankh clearh benga_biquad
 CLPH outph 0 0.2p
 CLNH outnh 0 0.2p
 VPAPH aph saph dc 0 ac {va}
@@ -56,16 +48,8 @@ XBIASL vdd 0 on on_n il1 il2 il3 il4 benga_bias
 XVCML vdd 0 on on_n vcml benga_vcm
 RSPL vcml inpl 1k
 RSNL vcml innl 1k
-XL1 vdd 0 inpl innl apl anl sapl sanl vcml il1 on benga_ota
-XL2 vdd 0 outnl outpl apl anl sapl sanl vcml il2 on benga_ota
-XL4 vdd 0 anl apl apl anl sapl sanl vcml il4 on benga_ota
-XL3 vdd 0 apl anl outpl outnl sbpl sbnl vcml il3 on benga_ota
-XCAL1 apl anl cap_cmim w=22.3u l=22.3u m=1
-XCAL2 anl apl cap_cmim w=22.3u l=22.3u m=1
-XCBL1 outpl outnl cap_cmim w=30.4u l=30.4u m=1
-XCBL2 outnl outpl cap_cmim w=30.4u l=30.4u m=1
-XBAL apl anl bankl clearl 0 benga_bank w=39.5u l=39.5u
-XBBL outpl outnl bankl clearl 0 benga_bank w=53.8u l=53.8u
+XBQL vdd 0 inpl innl outpl outnl apl anl sapl sanl sbpl sbnl
++ vcml il1 il2 il3 il4 on bankl clearl benga_biquad
 CLPL outpl 0 0.2p
 CLNL outnl 0 0.2p
 VPAPL apl sapl dc 0 ac {va}

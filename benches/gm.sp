@@ -38,8 +38,16 @@ VON2 outn hold 0
 XDUT vdd 0 inp inn outp outn outp outn vcm ib on benga_ota
 
 .control
+* FOLLOWER SATURATION AT IDLE
+op
+let margin_a = @n.xdut.xada.xm8a.nsg13_lv_pmos[vds] - @n.xdut.xada.xm8a.nsg13_lv_pmos[vdss]
+let margin_b = @n.xdut.xada.xm8b.nsg13_lv_pmos[vds] - @n.xdut.xada.xm8b.nsg13_lv_pmos[vdss]
+let follower_margin_mv = 500 * (margin_a + margin_b - abs(margin_a - margin_b))
+echo "follower_margin_mv = $&follower_margin_mv"
+
+* SWEEP
 save i(vop) i(von2)
-dc vid -0.3 0.3 0.002
+dc vid -0.5 0.5 0.002
 let iout = (i(vop) - i(von2)) / 2
 set wr_singlescale
 set wr_vecnames

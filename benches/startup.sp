@@ -34,14 +34,20 @@ CLP outp 0 0.2p
 CLN outn 0 0.2p
 
 .control
-save v(vcm) v(outp) v(outn) v(xdut.xbq.ap) v(xdut.xbq.an) v(xdut.ib1) i(vdd)
+save v(vcm) v(outp) v(outn) v(xdut.node_ap) v(xdut.node_an) v(xdut.ib1) i(vdd)
 tran 20n 140u 0 100n
 meas tran off_current avg i(vdd) from=70u to=79u
 let off_ua = -1e6 * off_current
 echo "off_ua = $&off_ua"
+meas tran off_outp avg v(outp) from=70u to=79u
+meas tran off_outn avg v(outn) from=70u to=79u
+let off_outp_mv = 1000 * off_outp
+let off_outn_mv = 1000 * off_outn
+echo "off_outp_mv = $&off_outp_mv"
+echo "off_outn_mv = $&off_outn_mv"
 let vcm_ref = v(vcm)
 let cm_out = (v(outp) + v(outn)) / 2
-let cm_node_a = (v(xdut.xbq.ap) + v(xdut.xbq.an)) / 2
+let cm_node_a = (v(xdut.node_ap) + v(xdut.node_an)) / 2
 let bias_pin = v(xdut.ib1)
 set wr_singlescale
 set wr_vecnames

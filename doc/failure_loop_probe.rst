@@ -13,7 +13,7 @@ Cut there, the loop becomes two one-ports (the transconductor's output admittanc
 Fix
 ---
 
-benga_ota takes its common-mode sense on its own pins, senp and senn, which benga_biquad ties to the outputs.
+benga_ota takes its common-mode sense on its own pins, senp and senn. benga_biquad brings them out as ports, and the top level benga ties them to the nodes.
 The bench places the probe between the node and those gates, where the loop is one-way.
 On a scratch linear circuit with such a one-way break the probe matched the true return ratio in every printed digit, and on the SPICE prototype of the transconductor at tt it gave 30 dB of loop gain at node A with a 6.5 MHz crossing.
 The adaptive-bias loops are opened the same way at the ga/fa and gb/fb ports of benga_adabias, which benga_ota joins.

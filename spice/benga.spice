@@ -6,6 +6,7 @@
 XCTRL vdd vss rst_n en range_lo on on_n bank clear benga_ctrl
 XBIAS vdd vss on on_n ib1 ib2 ib3 ib4 benga_bias
 XVCM vdd vss on on_n vcm benga_vcm
-XBQ vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 on bank clear benga_biquad
+XBQ vdd vss inp inn outp outn node_ap node_an node_ap node_an outp outn
++ vcm ib1 ib2 ib3 ib4 on bank clear benga_biquad
 
 .ends

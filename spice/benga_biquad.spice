@@ -1,24 +1,29 @@
-.subckt benga_biquad vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 on bank clear
+.subckt benga_biquad vdd vss inp inn outp outn node_ap node_an sense_ap sense_an sense_bp sense_bn
++ vcm ib1 ib2 ib3 ib4 on bank clear
+
+* The top level ties each node's sense ports to the node. They are separate
+* ports only so that a testbench can open the common-mode loops there.
 
 * INTEGRATOR A: input, feedback and damping
-XOTA1 vdd vss inp inn ap an ap an vcm ib1 on benga_ota
-XOTA2 vdd vss outn outp ap an ap an vcm ib2 on benga_ota
-XOTA4 vdd vss an ap ap an ap an vcm ib4 on benga_ota
+XOTA1 vdd vss inp inn node_ap node_an sense_ap sense_an vcm ib1 on benga_ota
+XOTA2 vdd vss outn outp node_ap node_an sense_ap sense_an vcm ib2 on benga_ota
+XOTA4 vdd vss node_an node_ap node_ap node_an sense_ap sense_an vcm ib4 on benga_ota
 
 * INTEGRATOR B
-XOTA3 vdd vss ap an outp outn outp outn vcm ib3 on benga_ota
+XOTA3 vdd vss node_ap node_an outp outn sense_bp sense_bn vcm ib3 on benga_ota
 
 * FIXED CAPACITORS
 * Anti-parallel halves give both nodes the same plate parasitics. C_B = 2 C_A for
-* Q = 0.707; sizes include the transconductor and load capacitance at 435 kHz.
-XCA1 ap an cap_cmim w=22.3u l=22.3u m=1
-XCA2 an ap cap_cmim w=22.3u l=22.3u m=1
-XCB1 outp outn cap_cmim w=30.4u l=30.4u m=1
-XCB2 outn outp cap_cmim w=30.4u l=30.4u m=1
+* Q = 0.707. Sizes include the transconductor and load capacitance at 435 kHz,
+* and carry the same 1.25 scaling as Gm.
+XCA1 node_ap node_an cap_cmim w=24.93u l=24.93u m=1
+XCA2 node_an node_ap cap_cmim w=24.93u l=24.93u m=1
+XCB1 outp outn cap_cmim w=33.99u l=33.99u m=1
+XCB2 outn outp cap_cmim w=33.99u l=33.99u m=1
 
 * LOW-RANGE BANKS
 * Three times each node's total high-range capacitance
-XBA ap an bank clear vss benga_bank w=39.5u l=39.5u
-XBB outp outn bank clear vss benga_bank w=53.8u l=53.8u
+XBA node_ap node_an bank clear vss benga_bank w=44.16u l=44.16u
+XBB outp outn bank clear vss benga_bank w=60.15u l=60.15u
 
 .ends

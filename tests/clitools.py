@@ -18,3 +18,11 @@ def run_module(module, *args):
 
 def command(module):
     return partial(run_module, module)
+
+
+def failure_message(capsys, status):
+    """The error text of a measurement run that must fail and print no figure."""
+    assert status != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    return captured.err

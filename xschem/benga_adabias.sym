@@ -23,9 +23,9 @@ T {inp} -75 -86 0 0 0.2 0.2 {}
 L 4 -100 -60 -80 -60 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=inn dir=in}
 T {inn} -75 -66 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=nb dir=in}
-T {nb} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pb dir=in}
+T {pb} -75 -26 0 0 0.2 0.2 {}
 L 4 80 -80 100 -80 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=ga dir=out}
 T {ga} 75 -86 0 1 0.2 0.2 {}
@@ -52,6 +52,6 @@ B 5 97.5 57.5 102.5 62.5 {name=sn dir=out}
 T {sn} 75 54 0 1 0.2 0.2 {}
 T {@symname} 0 -130 0 0 0.25 0.25 {}
 T {@name} 0 108 0 0 0.2 0.2 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=on dir=in}
-T {on} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=on dir=in}
+T {on} -75 -6 0 0 0.2 0.2 {}

@@ -4,32 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd}
-N -400 -1000 -360 -1000 {lab=vdd}
-C {lab_pin.sym} -360 -1000 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {iopin.sym} -400 -960 0 0 {name=p3 lab=vss}
-N -400 -960 -360 -960 {lab=vss}
-C {lab_pin.sym} -360 -960 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {ipin.sym} -400 -920 0 0 {name=p5 lab=on}
-N -400 -920 -360 -920 {lab=on}
-C {lab_pin.sym} -360 -920 0 1 {name=l6 sig_type=std_logic lab=on}
-C {ipin.sym} -400 -880 0 0 {name=p7 lab=on_n}
-N -400 -880 -360 -880 {lab=on_n}
-C {lab_pin.sym} -360 -880 0 1 {name=l8 sig_type=std_logic lab=on_n}
-C {iopin.sym} -400 -840 0 0 {name=p9 lab=ib1}
-N -400 -840 -360 -840 {lab=ib1}
-C {lab_pin.sym} -360 -840 0 1 {name=l10 sig_type=std_logic lab=ib1}
-C {iopin.sym} -400 -800 0 0 {name=p11 lab=ib2}
-N -400 -800 -360 -800 {lab=ib2}
-C {lab_pin.sym} -360 -800 0 1 {name=l12 sig_type=std_logic lab=ib2}
-C {iopin.sym} -400 -760 0 0 {name=p13 lab=ib3}
-N -400 -760 -360 -760 {lab=ib3}
-C {lab_pin.sym} -360 -760 0 1 {name=l14 sig_type=std_logic lab=ib3}
-C {iopin.sym} -400 -720 0 0 {name=p15 lab=ib4}
-N -400 -720 -360 -720 {lab=ib4}
-C {lab_pin.sym} -360 -720 0 1 {name=l16 sig_type=std_logic lab=ib4}
-T {CORE} 40 -1140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1000 0 0 {name=MH1
+C {iopin.sym} -140 -1240 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -140 -300 0 1 {name=p3 lab=vss}
+C {ipin.sym} 900 0 0 0 {name=p5 lab=on}
+C {ipin.sym} -80 0 0 0 {name=p7 lab=on_n}
+C {iopin.sym} 1420 -960 3 0 {name=p9 lab=ib1}
+C {iopin.sym} 1660 -960 3 0 {name=p11 lab=ib2}
+C {iopin.sym} 2300 -960 3 0 {name=p13 lab=ib3}
+C {iopin.sym} 2540 -960 3 0 {name=p15 lab=ib4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -1140 0 1 {name=MH1
 l=0.5u
 w=2u
 ng=1
@@ -37,16 +20,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 80 -1000 60 -1000 {lab=on_n}
-C {lab_pin.sym} 60 -1000 0 0 {name=l17 sig_type=std_logic lab=on_n}
-N 120 -1030 120 -1060 {lab=vdd}
-C {lab_pin.sym} 120 -1060 0 1 {name=l18 sig_type=std_logic lab=vdd}
-N 120 -970 120 -940 {lab=s1}
-C {lab_pin.sym} 120 -940 0 1 {name=l19 sig_type=std_logic lab=s1}
-N 120 -1000 190 -1000 {lab=vdd}
-C {lab_pin.sym} 190 -1000 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {header, same drop as MH2} 40 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -840 0 0 {name=MP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -860 0 1 {name=MP1
 l=2u
 w=10u
 ng=2
@@ -54,16 +28,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 80 -840 60 -840 {lab=vgp}
-C {lab_pin.sym} 60 -840 0 0 {name=l21 sig_type=std_logic lab=vgp}
-N 120 -870 120 -900 {lab=s1}
-C {lab_pin.sym} 120 -900 0 1 {name=l22 sig_type=std_logic lab=s1}
-N 120 -810 120 -780 {lab=vgp}
-C {lab_pin.sym} 120 -780 0 1 {name=l23 sig_type=std_logic lab=vgp}
-N 120 -840 190 -840 {lab=vdd}
-C {lab_pin.sym} 190 -840 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {pair unit, W/L 5 for weak inversion} 40 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -680 0 0 {name=MC2
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -680 0 1 {name=MC2
 l=4u
 w=4u
 ng=1
@@ -71,16 +36,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 80 -680 60 -680 {lab=vcn}
-C {lab_pin.sym} 60 -680 0 0 {name=l25 sig_type=std_logic lab=vcn}
-N 120 -710 120 -740 {lab=vgp}
-C {lab_pin.sym} 120 -740 0 1 {name=l26 sig_type=std_logic lab=vgp}
-N 120 -650 120 -620 {lab=n2}
-C {lab_pin.sym} 120 -620 0 1 {name=l27 sig_type=std_logic lab=n2}
-N 120 -680 190 -680 {lab=vss}
-C {lab_pin.sym} 190 -680 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {cascode, holds MN2 drain at MN1 drain} 40 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -520 0 0 {name=MN2A
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -560 0 1 {name=MN2A
 l=10u
 w=1.5u
 ng=1
@@ -88,13 +44,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 80 -520 60 -520 {lab=vgn}
-C {lab_pin.sym} 60 -520 0 0 {name=l29 sig_type=std_logic lab=vgn}
-N 120 -520 190 -520 {lab=vss}
-C {lab_pin.sym} 190 -520 0 1 {name=l30 sig_type=std_logic lab=vss}
-N 120 -550 120 -580 {lab=n2}
-C {lab_pin.sym} 120 -580 0 1 {name=l31 sig_type=std_logic lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MN2B
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -480 0 1 {name=MN2B
 l=10u
 w=1.5u
 ng=1
@@ -102,12 +52,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 80 -400 60 -400 {lab=vgn}
-C {lab_pin.sym} 60 -400 0 0 {name=l32 sig_type=std_logic lab=vgn}
-N 120 -400 190 -400 {lab=vss}
-C {lab_pin.sym} 190 -400 0 1 {name=l33 sig_type=std_logic lab=vss}
-N 120 -490 120 -430 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=MN2C
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -400 0 1 {name=MN2C
 l=10u
 w=1.5u
 ng=1
@@ -115,15 +60,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 80 -280 60 -280 {lab=vgn}
-C {lab_pin.sym} 60 -280 0 0 {name=l34 sig_type=std_logic lab=vgn}
-N 120 -280 190 -280 {lab=vss}
-C {lab_pin.sym} 190 -280 0 1 {name=l35 sig_type=std_logic lab=vss}
-N 120 -370 120 -310 {}
-N 120 -250 120 -220 {lab=vss}
-C {lab_pin.sym} 120 -220 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {mirror, 3 x 10u in series} 40 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -1000 0 0 {name=MH2
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -1140 0 0 {name=MH2
 l=0.5u
 w=2u
 ng=1
@@ -131,16 +68,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 400 -1000 380 -1000 {lab=on_n}
-C {lab_pin.sym} 380 -1000 0 0 {name=l37 sig_type=std_logic lab=on_n}
-N 440 -1030 440 -1060 {lab=vdd}
-C {lab_pin.sym} 440 -1060 0 1 {name=l38 sig_type=std_logic lab=vdd}
-N 440 -970 440 -940 {lab=rtop}
-C {lab_pin.sym} 440 -940 0 1 {name=l39 sig_type=std_logic lab=rtop}
-N 440 -1000 510 -1000 {lab=vdd}
-C {lab_pin.sym} 510 -1000 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {header, same drop as MH1} 360 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 -860 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 760 -1000 0 0 {name=R1
 w=1u
 l=60.8u
 model=rppd
@@ -149,12 +77,7 @@ spiceprefix=X
 b=7
 m=1
 }
-N 440 -890 440 -920 {lab=rtop}
-C {lab_pin.sym} 440 -920 0 1 {name=l41 sig_type=std_logic lab=rtop}
-N 440 -830 440 -800 {lab=src}
-C {lab_pin.sym} 440 -800 0 1 {name=l42 sig_type=std_logic lab=src}
-T {IB = UT ln 8 / R1, 8 legs} 380 -785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -680 0 0 {name=MP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -860 0 0 {name=MP2
 l=2u
 w=10u
 ng=2
@@ -162,16 +85,7 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 400 -680 380 -680 {lab=vgp}
-C {lab_pin.sym} 380 -680 0 0 {name=l43 sig_type=std_logic lab=vgp}
-N 440 -710 440 -740 {lab=src}
-C {lab_pin.sym} 440 -740 0 1 {name=l44 sig_type=std_logic lab=src}
-N 440 -650 440 -620 {lab=vgn}
-C {lab_pin.sym} 440 -620 0 1 {name=l45 sig_type=std_logic lab=vgn}
-N 440 -680 510 -680 {lab=vdd}
-C {lab_pin.sym} 510 -680 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {8 pair units, K = 8} 360 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -520 0 0 {name=MC1
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -680 0 0 {name=MC1
 l=4u
 w=4u
 ng=1
@@ -179,16 +93,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 400 -520 380 -520 {lab=vcn}
-C {lab_pin.sym} 380 -520 0 0 {name=l47 sig_type=std_logic lab=vcn}
-N 440 -550 440 -580 {lab=vgn}
-C {lab_pin.sym} 440 -580 0 1 {name=l48 sig_type=std_logic lab=vgn}
-N 440 -490 440 -460 {lab=n1}
-C {lab_pin.sym} 440 -460 0 1 {name=l49 sig_type=std_logic lab=n1}
-N 440 -520 510 -520 {lab=vss}
-C {lab_pin.sym} 510 -520 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {cascode, L=4u for output resistance} 360 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=MN1A
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -560 0 0 {name=MN1A
 l=10u
 w=1.5u
 ng=1
@@ -196,13 +101,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 400 -360 380 -360 {lab=vgn}
-C {lab_pin.sym} 380 -360 0 0 {name=l51 sig_type=std_logic lab=vgn}
-N 440 -360 510 -360 {lab=vss}
-C {lab_pin.sym} 510 -360 0 1 {name=l52 sig_type=std_logic lab=vss}
-N 440 -390 440 -420 {lab=n1}
-C {lab_pin.sym} 440 -420 0 1 {name=l53 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=MN1B
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -480 0 0 {name=MN1B
 l=10u
 w=1.5u
 ng=1
@@ -210,12 +109,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 400 -240 380 -240 {lab=vgn}
-C {lab_pin.sym} 380 -240 0 0 {name=l54 sig_type=std_logic lab=vgn}
-N 440 -240 510 -240 {lab=vss}
-C {lab_pin.sym} 510 -240 0 1 {name=l55 sig_type=std_logic lab=vss}
-N 440 -330 440 -270 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 0 {name=MN1C
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -400 0 0 {name=MN1C
 l=10u
 w=1.5u
 ng=1
@@ -223,15 +117,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 400 -120 380 -120 {lab=vgn}
-C {lab_pin.sym} 380 -120 0 0 {name=l56 sig_type=std_logic lab=vgn}
-N 440 -120 510 -120 {lab=vss}
-C {lab_pin.sym} 510 -120 0 1 {name=l57 sig_type=std_logic lab=vss}
-N 440 -210 440 -150 {}
-N 440 -90 440 -60 {lab=vss}
-C {lab_pin.sym} 440 -60 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {mirror, 45 um2 for 0.5% match} 360 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -1000 0 0 {name=MH3
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -1140 0 1 {name=MH3
 l=0.5u
 w=2u
 ng=1
@@ -239,16 +125,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 720 -1000 700 -1000 {lab=on_n}
-C {lab_pin.sym} 700 -1000 0 0 {name=l59 sig_type=std_logic lab=on_n}
-N 760 -1030 760 -1060 {lab=vdd}
-C {lab_pin.sym} 760 -1060 0 1 {name=l60 sig_type=std_logic lab=vdd}
-N 760 -970 760 -940 {lab=s3}
-C {lab_pin.sym} 760 -940 0 1 {name=l61 sig_type=std_logic lab=s3}
-N 760 -1000 830 -1000 {lab=vdd}
-C {lab_pin.sym} 830 -1000 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {header for the cascode bias} 680 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -840 0 0 {name=MP3
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -860 0 1 {name=MP3
 l=2u
 w=10u
 ng=2
@@ -256,16 +133,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 720 -840 700 -840 {lab=vgp}
-C {lab_pin.sym} 700 -840 0 0 {name=l63 sig_type=std_logic lab=vgp}
-N 760 -870 760 -900 {lab=s3}
-C {lab_pin.sym} 760 -900 0 1 {name=l64 sig_type=std_logic lab=s3}
-N 760 -810 760 -780 {lab=vcn}
-C {lab_pin.sym} 760 -780 0 1 {name=l65 sig_type=std_logic lab=vcn}
-N 760 -840 830 -840 {lab=vdd}
-C {lab_pin.sym} 830 -840 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {copy of MP1} 680 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -680 0 0 {name=MBA
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -680 0 1 {name=MBA
 l=10u
 w=0.5u
 ng=1
@@ -273,13 +141,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 720 -680 700 -680 {lab=vcn}
-C {lab_pin.sym} 700 -680 0 0 {name=l67 sig_type=std_logic lab=vcn}
-N 760 -680 830 -680 {lab=vss}
-C {lab_pin.sym} 830 -680 0 1 {name=l68 sig_type=std_logic lab=vss}
-N 760 -710 760 -740 {lab=vcn}
-C {lab_pin.sym} 760 -740 0 1 {name=l69 sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -560 0 0 {name=MBB
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -560 0 1 {name=MBB
 l=10u
 w=0.5u
 ng=1
@@ -287,16 +149,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 720 -560 700 -560 {lab=vcn}
-C {lab_pin.sym} 700 -560 0 0 {name=l70 sig_type=std_logic lab=vcn}
-N 760 -560 830 -560 {lab=vss}
-C {lab_pin.sym} 830 -560 0 1 {name=l71 sig_type=std_logic lab=vss}
-N 760 -650 760 -590 {}
-N 760 -530 760 -500 {lab=vss}
-C {lab_pin.sym} 760 -500 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {narrow diode, mirrors sit near 0.27 V} 680 -485 0 0 0.2 0.2 {}
-T {OUTPUTS} 1000 -1140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -1000 0 0 {name=MW1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -860 0 1 {name=MW1
 l=0.13u
 w=0.5u
 ng=1
@@ -304,16 +157,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1040 -1000 1020 -1000 {lab=on}
-C {lab_pin.sym} 1020 -1000 0 0 {name=l73 sig_type=std_logic lab=on}
-N 1080 -1030 1080 -1060 {lab=ib1}
-C {lab_pin.sym} 1080 -1060 0 1 {name=l74 sig_type=std_logic lab=ib1}
-N 1080 -970 1080 -940 {lab=d1}
-C {lab_pin.sym} 1080 -940 0 1 {name=l75 sig_type=std_logic lab=d1}
-N 1080 -1000 1150 -1000 {lab=vss}
-C {lab_pin.sym} 1150 -1000 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {min L, highest Vt when off} 1000 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -840 0 0 {name=MCO1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -680 0 1 {name=MCO1
 l=4u
 w=4u
 ng=1
@@ -321,16 +165,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1040 -840 1020 -840 {lab=vcn}
-C {lab_pin.sym} 1020 -840 0 0 {name=l77 sig_type=std_logic lab=vcn}
-N 1080 -870 1080 -900 {lab=d1}
-C {lab_pin.sym} 1080 -900 0 1 {name=l78 sig_type=std_logic lab=d1}
-N 1080 -810 1080 -780 {lab=o1}
-C {lab_pin.sym} 1080 -780 0 1 {name=l79 sig_type=std_logic lab=o1}
-N 1080 -840 1150 -840 {lab=vss}
-C {lab_pin.sym} 1150 -840 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {cascode, as MC1} 1000 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -680 0 0 {name=MO1A
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -560 0 1 {name=MO1A
 l=10u
 w=1.5u
 ng=1
@@ -338,13 +173,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1040 -680 1020 -680 {lab=vgn}
-C {lab_pin.sym} 1020 -680 0 0 {name=l81 sig_type=std_logic lab=vgn}
-N 1080 -680 1150 -680 {lab=vss}
-C {lab_pin.sym} 1150 -680 0 1 {name=l82 sig_type=std_logic lab=vss}
-N 1080 -710 1080 -740 {lab=o1}
-C {lab_pin.sym} 1080 -740 0 1 {name=l83 sig_type=std_logic lab=o1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -560 0 0 {name=MO1B
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -480 0 1 {name=MO1B
 l=10u
 w=1.5u
 ng=1
@@ -352,12 +181,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1040 -560 1020 -560 {lab=vgn}
-C {lab_pin.sym} 1020 -560 0 0 {name=l84 sig_type=std_logic lab=vgn}
-N 1080 -560 1150 -560 {lab=vss}
-C {lab_pin.sym} 1150 -560 0 1 {name=l85 sig_type=std_logic lab=vss}
-N 1080 -650 1080 -590 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -440 0 0 {name=MO1C
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -400 0 1 {name=MO1C
 l=10u
 w=1.5u
 ng=1
@@ -365,15 +189,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1040 -440 1020 -440 {lab=vgn}
-C {lab_pin.sym} 1020 -440 0 0 {name=l86 sig_type=std_logic lab=vgn}
-N 1080 -440 1150 -440 {lab=vss}
-C {lab_pin.sym} 1150 -440 0 1 {name=l87 sig_type=std_logic lab=vss}
-N 1080 -530 1080 -470 {}
-N 1080 -410 1080 -380 {lab=vss}
-C {lab_pin.sym} 1080 -380 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {mirror, own instances} 1000 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -1000 0 0 {name=MW2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -860 0 0 {name=MW2
 l=0.13u
 w=0.5u
 ng=1
@@ -381,16 +197,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -1000 1340 -1000 {lab=on}
-C {lab_pin.sym} 1340 -1000 0 0 {name=l89 sig_type=std_logic lab=on}
-N 1400 -1030 1400 -1060 {lab=ib2}
-C {lab_pin.sym} 1400 -1060 0 1 {name=l90 sig_type=std_logic lab=ib2}
-N 1400 -970 1400 -940 {lab=d2}
-C {lab_pin.sym} 1400 -940 0 1 {name=l91 sig_type=std_logic lab=d2}
-N 1400 -1000 1470 -1000 {lab=vss}
-C {lab_pin.sym} 1470 -1000 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {min L, highest Vt when off} 1320 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -840 0 0 {name=MCO2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -680 0 0 {name=MCO2
 l=4u
 w=4u
 ng=1
@@ -398,16 +205,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -840 1340 -840 {lab=vcn}
-C {lab_pin.sym} 1340 -840 0 0 {name=l93 sig_type=std_logic lab=vcn}
-N 1400 -870 1400 -900 {lab=d2}
-C {lab_pin.sym} 1400 -900 0 1 {name=l94 sig_type=std_logic lab=d2}
-N 1400 -810 1400 -780 {lab=o2}
-C {lab_pin.sym} 1400 -780 0 1 {name=l95 sig_type=std_logic lab=o2}
-N 1400 -840 1470 -840 {lab=vss}
-C {lab_pin.sym} 1470 -840 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {cascode, as MC1} 1320 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -680 0 0 {name=MO2A
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -560 0 0 {name=MO2A
 l=10u
 w=1.5u
 ng=1
@@ -415,13 +213,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -680 1340 -680 {lab=vgn}
-C {lab_pin.sym} 1340 -680 0 0 {name=l97 sig_type=std_logic lab=vgn}
-N 1400 -680 1470 -680 {lab=vss}
-C {lab_pin.sym} 1470 -680 0 1 {name=l98 sig_type=std_logic lab=vss}
-N 1400 -710 1400 -740 {lab=o2}
-C {lab_pin.sym} 1400 -740 0 1 {name=l99 sig_type=std_logic lab=o2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -560 0 0 {name=MO2B
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -480 0 0 {name=MO2B
 l=10u
 w=1.5u
 ng=1
@@ -429,12 +221,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -560 1340 -560 {lab=vgn}
-C {lab_pin.sym} 1340 -560 0 0 {name=l100 sig_type=std_logic lab=vgn}
-N 1400 -560 1470 -560 {lab=vss}
-C {lab_pin.sym} 1470 -560 0 1 {name=l101 sig_type=std_logic lab=vss}
-N 1400 -650 1400 -590 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -440 0 0 {name=MO2C
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -400 0 0 {name=MO2C
 l=10u
 w=1.5u
 ng=1
@@ -442,15 +229,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -440 1340 -440 {lab=vgn}
-C {lab_pin.sym} 1340 -440 0 0 {name=l102 sig_type=std_logic lab=vgn}
-N 1400 -440 1470 -440 {lab=vss}
-C {lab_pin.sym} 1470 -440 0 1 {name=l103 sig_type=std_logic lab=vss}
-N 1400 -530 1400 -470 {}
-N 1400 -410 1400 -380 {lab=vss}
-C {lab_pin.sym} 1400 -380 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {mirror, own instances} 1320 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1000 0 0 {name=MW3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -860 0 1 {name=MW3
 l=0.13u
 w=0.5u
 ng=1
@@ -458,16 +237,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -1000 1660 -1000 {lab=on}
-C {lab_pin.sym} 1660 -1000 0 0 {name=l105 sig_type=std_logic lab=on}
-N 1720 -1030 1720 -1060 {lab=ib3}
-C {lab_pin.sym} 1720 -1060 0 1 {name=l106 sig_type=std_logic lab=ib3}
-N 1720 -970 1720 -940 {lab=d3}
-C {lab_pin.sym} 1720 -940 0 1 {name=l107 sig_type=std_logic lab=d3}
-N 1720 -1000 1790 -1000 {lab=vss}
-C {lab_pin.sym} 1790 -1000 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {min L, highest Vt when off} 1640 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -840 0 0 {name=MCO3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -680 0 1 {name=MCO3
 l=4u
 w=4u
 ng=1
@@ -475,16 +245,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -840 1660 -840 {lab=vcn}
-C {lab_pin.sym} 1660 -840 0 0 {name=l109 sig_type=std_logic lab=vcn}
-N 1720 -870 1720 -900 {lab=d3}
-C {lab_pin.sym} 1720 -900 0 1 {name=l110 sig_type=std_logic lab=d3}
-N 1720 -810 1720 -780 {lab=o3}
-C {lab_pin.sym} 1720 -780 0 1 {name=l111 sig_type=std_logic lab=o3}
-N 1720 -840 1790 -840 {lab=vss}
-C {lab_pin.sym} 1790 -840 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {cascode, as MC1} 1640 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -680 0 0 {name=MO3A
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -560 0 1 {name=MO3A
 l=10u
 w=1.5u
 ng=1
@@ -492,13 +253,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -680 1660 -680 {lab=vgn}
-C {lab_pin.sym} 1660 -680 0 0 {name=l113 sig_type=std_logic lab=vgn}
-N 1720 -680 1790 -680 {lab=vss}
-C {lab_pin.sym} 1790 -680 0 1 {name=l114 sig_type=std_logic lab=vss}
-N 1720 -710 1720 -740 {lab=o3}
-C {lab_pin.sym} 1720 -740 0 1 {name=l115 sig_type=std_logic lab=o3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -560 0 0 {name=MO3B
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -480 0 1 {name=MO3B
 l=10u
 w=1.5u
 ng=1
@@ -506,12 +261,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -560 1660 -560 {lab=vgn}
-C {lab_pin.sym} 1660 -560 0 0 {name=l116 sig_type=std_logic lab=vgn}
-N 1720 -560 1790 -560 {lab=vss}
-C {lab_pin.sym} 1790 -560 0 1 {name=l117 sig_type=std_logic lab=vss}
-N 1720 -650 1720 -590 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -440 0 0 {name=MO3C
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -400 0 1 {name=MO3C
 l=10u
 w=1.5u
 ng=1
@@ -519,15 +269,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -440 1660 -440 {lab=vgn}
-C {lab_pin.sym} 1660 -440 0 0 {name=l118 sig_type=std_logic lab=vgn}
-N 1720 -440 1790 -440 {lab=vss}
-C {lab_pin.sym} 1790 -440 0 1 {name=l119 sig_type=std_logic lab=vss}
-N 1720 -530 1720 -470 {}
-N 1720 -410 1720 -380 {lab=vss}
-C {lab_pin.sym} 1720 -380 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {mirror, own instances} 1640 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -1000 0 0 {name=MW4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -860 0 0 {name=MW4
 l=0.13u
 w=0.5u
 ng=1
@@ -535,16 +277,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2000 -1000 1980 -1000 {lab=on}
-C {lab_pin.sym} 1980 -1000 0 0 {name=l121 sig_type=std_logic lab=on}
-N 2040 -1030 2040 -1060 {lab=ib4}
-C {lab_pin.sym} 2040 -1060 0 1 {name=l122 sig_type=std_logic lab=ib4}
-N 2040 -970 2040 -940 {lab=d4}
-C {lab_pin.sym} 2040 -940 0 1 {name=l123 sig_type=std_logic lab=d4}
-N 2040 -1000 2110 -1000 {lab=vss}
-C {lab_pin.sym} 2110 -1000 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {min L, highest Vt when off} 1960 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -840 0 0 {name=MCO4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -680 0 0 {name=MCO4
 l=4u
 w=4u
 ng=1
@@ -552,16 +285,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2000 -840 1980 -840 {lab=vcn}
-C {lab_pin.sym} 1980 -840 0 0 {name=l125 sig_type=std_logic lab=vcn}
-N 2040 -870 2040 -900 {lab=d4}
-C {lab_pin.sym} 2040 -900 0 1 {name=l126 sig_type=std_logic lab=d4}
-N 2040 -810 2040 -780 {lab=o4}
-C {lab_pin.sym} 2040 -780 0 1 {name=l127 sig_type=std_logic lab=o4}
-N 2040 -840 2110 -840 {lab=vss}
-C {lab_pin.sym} 2110 -840 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {cascode, as MC1} 1960 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -680 0 0 {name=MO4A
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -560 0 0 {name=MO4A
 l=10u
 w=1.5u
 ng=1
@@ -569,13 +293,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2000 -680 1980 -680 {lab=vgn}
-C {lab_pin.sym} 1980 -680 0 0 {name=l129 sig_type=std_logic lab=vgn}
-N 2040 -680 2110 -680 {lab=vss}
-C {lab_pin.sym} 2110 -680 0 1 {name=l130 sig_type=std_logic lab=vss}
-N 2040 -710 2040 -740 {lab=o4}
-C {lab_pin.sym} 2040 -740 0 1 {name=l131 sig_type=std_logic lab=o4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -560 0 0 {name=MO4B
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -480 0 0 {name=MO4B
 l=10u
 w=1.5u
 ng=1
@@ -583,12 +301,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2000 -560 1980 -560 {lab=vgn}
-C {lab_pin.sym} 1980 -560 0 0 {name=l132 sig_type=std_logic lab=vgn}
-N 2040 -560 2110 -560 {lab=vss}
-C {lab_pin.sym} 2110 -560 0 1 {name=l133 sig_type=std_logic lab=vss}
-N 2040 -650 2040 -590 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -440 0 0 {name=MO4C
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -400 0 0 {name=MO4C
 l=10u
 w=1.5u
 ng=1
@@ -596,16 +309,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2000 -440 1980 -440 {lab=vgn}
-C {lab_pin.sym} 1980 -440 0 0 {name=l134 sig_type=std_logic lab=vgn}
-N 2040 -440 2110 -440 {lab=vss}
-C {lab_pin.sym} 2110 -440 0 1 {name=l135 sig_type=std_logic lab=vss}
-N 2040 -530 2040 -470 {}
-N 2040 -410 2040 -380 {lab=vss}
-C {lab_pin.sym} 2040 -380 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {mirror, own instances} 1960 -365 0 0 0.2 0.2 {}
-T {START-UP} 1000 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -40 0 0 {name=MPE
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 0 0 0 {name=MPE
 l=0.5u
 w=0.5u
 ng=1
@@ -613,16 +317,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 -40 1020 -40 {lab=on_n}
-C {lab_pin.sym} 1020 -40 0 0 {name=l137 sig_type=std_logic lab=on_n}
-N 1080 -70 1080 -100 {lab=vdd}
-C {lab_pin.sym} 1080 -100 0 1 {name=l138 sig_type=std_logic lab=vdd}
-N 1080 -10 1080 20 {lab=pe}
-C {lab_pin.sym} 1080 20 0 1 {name=l139 sig_type=std_logic lab=pe}
-N 1080 -40 1150 -40 {lab=vdd}
-C {lab_pin.sym} 1150 -40 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {enables the pull-up} 1000 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 120 0 0 {name=MPUA
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 140 0 0 {name=MPUA
 l=10u
 w=0.15u
 ng=1
@@ -630,13 +325,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 120 1020 120 {lab=vcn}
-C {lab_pin.sym} 1020 120 0 0 {name=l141 sig_type=std_logic lab=vcn}
-N 1080 120 1150 120 {lab=vdd}
-C {lab_pin.sym} 1150 120 0 1 {name=l142 sig_type=std_logic lab=vdd}
-N 1080 90 1080 60 {lab=pe}
-C {lab_pin.sym} 1080 60 0 1 {name=l143 sig_type=std_logic lab=pe}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 240 0 0 {name=MPUB
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 220 0 0 {name=MPUB
 l=10u
 w=0.15u
 ng=1
@@ -644,12 +333,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 240 1020 240 {lab=vcn}
-C {lab_pin.sym} 1020 240 0 0 {name=l144 sig_type=std_logic lab=vcn}
-N 1080 240 1150 240 {lab=vdd}
-C {lab_pin.sym} 1150 240 0 1 {name=l145 sig_type=std_logic lab=vdd}
-N 1080 150 1080 210 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 360 0 0 {name=MPUC
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 300 0 0 {name=MPUC
 l=10u
 w=0.15u
 ng=1
@@ -657,12 +341,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 360 1020 360 {lab=vcn}
-C {lab_pin.sym} 1020 360 0 0 {name=l146 sig_type=std_logic lab=vcn}
-N 1080 360 1150 360 {lab=vdd}
-C {lab_pin.sym} 1150 360 0 1 {name=l147 sig_type=std_logic lab=vdd}
-N 1080 270 1080 330 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 480 0 0 {name=MPUD
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 380 0 0 {name=MPUD
 l=10u
 w=0.15u
 ng=1
@@ -670,12 +349,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 480 1020 480 {lab=vcn}
-C {lab_pin.sym} 1020 480 0 0 {name=l148 sig_type=std_logic lab=vcn}
-N 1080 480 1150 480 {lab=vdd}
-C {lab_pin.sym} 1150 480 0 1 {name=l149 sig_type=std_logic lab=vdd}
-N 1080 390 1080 450 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 600 0 0 {name=MPUE
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 460 0 0 {name=MPUE
 l=10u
 w=0.15u
 ng=1
@@ -683,12 +357,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 600 1020 600 {lab=vcn}
-C {lab_pin.sym} 1020 600 0 0 {name=l150 sig_type=std_logic lab=vcn}
-N 1080 600 1150 600 {lab=vdd}
-C {lab_pin.sym} 1150 600 0 1 {name=l151 sig_type=std_logic lab=vdd}
-N 1080 510 1080 570 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 720 0 0 {name=MPUF
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 540 0 0 {name=MPUF
 l=10u
 w=0.15u
 ng=1
@@ -696,15 +365,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1040 720 1020 720 {lab=vcn}
-C {lab_pin.sym} 1020 720 0 0 {name=l152 sig_type=std_logic lab=vcn}
-N 1080 720 1150 720 {lab=vdd}
-C {lab_pin.sym} 1150 720 0 1 {name=l153 sig_type=std_logic lab=vdd}
-N 1080 630 1080 690 {}
-N 1080 750 1080 780 {lab=x}
-C {lab_pin.sym} 1080 780 0 1 {name=l154 sig_type=std_logic lab=x}
-T {weak pull-up, 6 x 10u, fades as vcn rises} 1000 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -40 0 0 {name=MSD
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 720 0 0 {name=MSD
 l=5u
 w=1u
 ng=1
@@ -712,16 +373,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1360 -40 1340 -40 {lab=vgn}
-C {lab_pin.sym} 1340 -40 0 0 {name=l155 sig_type=std_logic lab=vgn}
-N 1400 -70 1400 -100 {lab=x}
-C {lab_pin.sym} 1400 -100 0 1 {name=l156 sig_type=std_logic lab=x}
-N 1400 -10 1400 20 {lab=vss}
-C {lab_pin.sym} 1400 20 0 1 {name=l157 sig_type=std_logic lab=vss}
-N 1400 -40 1470 -40 {lab=vss}
-C {lab_pin.sym} 1470 -40 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {senses vgn, outruns MPU} 1320 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MS1
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 560 0 0 {name=MS1
 l=0.13u
 w=0.15u
 ng=1
@@ -729,16 +381,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 -40 1660 -40 {lab=x}
-C {lab_pin.sym} 1660 -40 0 0 {name=l159 sig_type=std_logic lab=x}
-N 1720 -70 1720 -100 {lab=vgp}
-C {lab_pin.sym} 1720 -100 0 1 {name=l160 sig_type=std_logic lab=vgp}
-N 1720 -10 1720 20 {lab=sx}
-C {lab_pin.sym} 1720 20 0 1 {name=l161 sig_type=std_logic lab=sx}
-N 1720 -40 1790 -40 {lab=vss}
-C {lab_pin.sym} 1790 -40 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {kick, min L leaks least} 1640 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=MS2
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 720 0 0 {name=MS2
 l=4u
 w=0.15u
 ng=1
@@ -746,17 +389,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1680 120 1660 120 {lab=x}
-C {lab_pin.sym} 1660 120 0 0 {name=l163 sig_type=std_logic lab=x}
-N 1720 90 1720 60 {lab=sx}
-C {lab_pin.sym} 1720 60 0 1 {name=l164 sig_type=std_logic lab=sx}
-N 1720 150 1720 180 {lab=vss}
-C {lab_pin.sym} 1720 180 0 1 {name=l165 sig_type=std_logic lab=vss}
-N 1720 120 1790 120 {lab=vss}
-C {lab_pin.sym} 1790 120 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {long tail limits the kick} 1640 195 0 0 0.2 0.2 {}
-T {POWER-DOWN} 1960 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -40 0 0 {name=MPD
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPD
 l=0.5u
 w=0.5u
 ng=1
@@ -764,16 +397,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 2000 -40 1980 -40 {lab=on}
-C {lab_pin.sym} 1980 -40 0 0 {name=l167 sig_type=std_logic lab=on}
-N 2040 -70 2040 -100 {lab=vdd}
-C {lab_pin.sym} 2040 -100 0 1 {name=l168 sig_type=std_logic lab=vdd}
-N 2040 -10 2040 20 {lab=vgp}
-C {lab_pin.sym} 2040 20 0 1 {name=l169 sig_type=std_logic lab=vgp}
-N 2040 -40 2110 -40 {lab=vdd}
-C {lab_pin.sym} 2110 -40 0 1 {name=l170 sig_type=std_logic lab=vdd}
-T {holds vgp at vdd when off} 1960 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -40 0 0 {name=MD1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 720 0 1 {name=MD1
 l=0.13u
 w=0.3u
 ng=1
@@ -781,16 +405,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2320 -40 2300 -40 {lab=on_n}
-C {lab_pin.sym} 2300 -40 0 0 {name=l171 sig_type=std_logic lab=on_n}
-N 2360 -70 2360 -100 {lab=vgn}
-C {lab_pin.sym} 2360 -100 0 1 {name=l172 sig_type=std_logic lab=vgn}
-N 2360 -10 2360 20 {lab=vss}
-C {lab_pin.sym} 2360 20 0 1 {name=l173 sig_type=std_logic lab=vss}
-N 2360 -40 2430 -40 {lab=vss}
-C {lab_pin.sym} 2430 -40 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {min L, least leakage} 2280 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 120 0 0 {name=MD2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 720 0 0 {name=MD2
 l=0.13u
 w=0.3u
 ng=1
@@ -798,16 +413,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2320 120 2300 120 {lab=on_n}
-C {lab_pin.sym} 2300 120 0 0 {name=l175 sig_type=std_logic lab=on_n}
-N 2360 90 2360 60 {lab=vcn}
-C {lab_pin.sym} 2360 60 0 1 {name=l176 sig_type=std_logic lab=vcn}
-N 2360 150 2360 180 {lab=vss}
-C {lab_pin.sym} 2360 180 0 1 {name=l177 sig_type=std_logic lab=vss}
-N 2360 120 2430 120 {lab=vss}
-C {lab_pin.sym} 2430 120 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {min L, least leakage} 2280 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 280 0 0 {name=MD3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 720 0 0 {name=MD3
 l=0.13u
 w=0.3u
 ng=1
@@ -815,36 +421,381 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2320 280 2300 280 {lab=on_n}
-C {lab_pin.sym} 2300 280 0 0 {name=l179 sig_type=std_logic lab=on_n}
-N 2360 250 2360 220 {lab=x}
-C {lab_pin.sym} 2360 220 0 1 {name=l180 sig_type=std_logic lab=x}
-N 2360 310 2360 340 {lab=vss}
-C {lab_pin.sym} 2360 340 0 1 {name=l181 sig_type=std_logic lab=vss}
-N 2360 280 2430 280 {lab=vss}
-C {lab_pin.sym} 2430 280 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {keeps the kick off} 2280 355 0 0 0.2 0.2 {}
-C {capa.sym} 1380 440 0 0 {name=C1
+C {capa.sym} 2140 720 0 0 {name=C1
 m=1
 value=20f}
-N 1380 410 1380 380 {lab=vgn}
-C {lab_pin.sym} 1380 380 0 1 {name=l183 sig_type=std_logic lab=vgn}
-N 1380 470 1380 500 {lab=vss}
-C {lab_pin.sym} 1380 500 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 515 0 0 0.2 0.2 {}
-C {capa.sym} 1700 440 0 0 {name=C2
+C {capa.sym} 2340 720 0 0 {name=C2
 m=1
 value=20f}
-N 1700 410 1700 380 {lab=vcn}
-C {lab_pin.sym} 1700 380 0 1 {name=l185 sig_type=std_logic lab=vcn}
-N 1700 470 1700 500 {lab=vss}
-C {lab_pin.sym} 1700 500 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {estimated wire load} 1640 515 0 0 0.2 0.2 {}
-C {capa.sym} 2020 440 0 0 {name=C3
+C {capa.sym} 2540 720 0 0 {name=C3
 m=1
 value=10f}
-N 2020 410 2020 380 {lab=vgp}
-C {lab_pin.sym} 2020 380 0 1 {name=l187 sig_type=std_logic lab=vgp}
-N 2020 470 2020 500 {lab=vss}
-C {lab_pin.sym} 2020 500 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {estimated wire load} 1960 515 0 0 0.2 0.2 {}
+T {CORE} -320 -1340 0 0 0.3 0.3 {}
+N 0 -1240 0 -1170 {lab=vdd}
+N 0 -1110 0 -890 {lab=s3}
+C {lab_wire.sym} 0 -1000 0 0 {name=l1 sig_type=std_logic lab=s3}
+N 0 -830 0 -770 {lab=vcn}
+N 0 -770 0 -710 {lab=vcn}
+N 0 -530 0 -300 {lab=vss}
+N 0 -1140 -100 -1140 {lab=vdd}
+N 0 -860 -100 -860 {lab=vdd}
+N -100 -860 -100 -1140 {lab=vdd}
+N -100 -1140 -100 -1240 {lab=vdd}
+N 0 -680 -100 -680 {lab=vss}
+N 0 -560 -100 -560 {lab=vss}
+N -100 -680 -100 -560 {lab=vss}
+N -100 -560 -100 -300 {lab=vss}
+N 40 -1140 80 -1140 {lab=on_n}
+C {lab_pin.sym} 80 -1140 0 1 {name=l2 sig_type=std_logic lab=on_n}
+N 0 -770 100 -770 {lab=vcn}
+N 40 -680 100 -680 {lab=vcn}
+N 40 -560 100 -560 {lab=vcn}
+N 100 -770 100 -680 {lab=vcn}
+N 100 -680 100 -560 {lab=vcn}
+C {lab_wire.sym} 50 -770 0 1 {name=l3 sig_type=std_logic lab=vcn}
+T {~0.55 V at tt} 8 -762 0 0 0.18 0.18 {}
+T {header for the cascode bias} -130 -1146 0 1 0.2 0.2 {}
+T {copy of MP1} -130 -866 0 1 0.2 0.2 {}
+T {narrow diode, mirrors sit near 0.27 V} -130 -626 0 1 0.2 0.2 {}
+N 520 -1240 520 -1170 {lab=vdd}
+N 520 -1110 520 -890 {lab=s1}
+C {lab_wire.sym} 520 -1000 0 0 {name=l4 sig_type=std_logic lab=s1}
+N 520 -830 520 -800 {lab=vgp}
+N 520 -800 520 -770 {lab=vgp}
+N 520 -770 520 -710 {lab=vgp}
+N 520 -650 520 -590 {lab=n2}
+C {lab_wire.sym} 520 -620 0 0 {name=l5 sig_type=std_logic lab=n2}
+N 520 -530 520 -510 {lab=}
+N 520 -450 520 -430 {lab=}
+N 520 -370 520 -300 {lab=vss}
+N 520 -1140 420 -1140 {lab=vdd}
+N 520 -860 420 -860 {lab=vdd}
+N 420 -860 420 -1140 {lab=vdd}
+N 420 -1140 420 -1240 {lab=vdd}
+N 520 -680 420 -680 {lab=vss}
+N 520 -560 420 -560 {lab=vss}
+N 520 -480 420 -480 {lab=vss}
+N 520 -400 420 -400 {lab=vss}
+N 420 -680 420 -560 {lab=vss}
+N 420 -560 420 -480 {lab=vss}
+N 420 -480 420 -400 {lab=vss}
+N 420 -400 420 -300 {lab=vss}
+T {header, same drop as MH2} 390 -1146 0 1 0.2 0.2 {}
+T {pair unit, W/L 5 for weak inversion} 390 -866 0 1 0.2 0.2 {}
+T {cascode, holds MN2 drain at MN1 drain} 390 -686 0 1 0.2 0.2 {}
+T {mirror, 3 x 10u in series} 390 -486 0 1 0.2 0.2 {}
+N 40 -860 140 -860 {lab=vgp}
+N 140 -860 140 -800 {lab=vgp}
+N 140 -800 520 -800 {lab=vgp}
+N 760 -1240 760 -1170 {lab=vdd}
+N 760 -1110 760 -1030 {lab=rtop}
+C {lab_wire.sym} 760 -1050 0 0 {name=l6 sig_type=std_logic lab=rtop}
+N 760 -970 760 -890 {lab=src}
+C {lab_wire.sym} 760 -910 0 0 {name=l7 sig_type=std_logic lab=src}
+N 760 -830 760 -750 {lab=vgn}
+N 760 -750 760 -710 {lab=vgn}
+N 760 -650 760 -590 {lab=n1}
+C {lab_wire.sym} 760 -620 0 1 {name=l8 sig_type=std_logic lab=n1}
+N 760 -530 760 -510 {lab=}
+N 760 -450 760 -430 {lab=}
+N 760 -370 760 -300 {lab=vss}
+N 760 -1140 860 -1140 {lab=vdd}
+N 860 -1140 860 -1240 {lab=vdd}
+N 760 -860 860 -860 {lab=vdd}
+N 860 -860 860 -900 {lab=vdd}
+C {lab_pin.sym} 860 -900 3 0 {name=l9 sig_type=std_logic lab=vdd}
+N 760 -680 860 -680 {lab=vss}
+N 760 -560 860 -560 {lab=vss}
+N 760 -480 860 -480 {lab=vss}
+N 760 -400 860 -400 {lab=vss}
+N 860 -680 860 -560 {lab=vss}
+N 860 -560 860 -480 {lab=vss}
+N 860 -480 860 -400 {lab=vss}
+N 860 -400 860 -300 {lab=vss}
+T {header, same drop as MH1} 890 -1146 0 0 0.2 0.2 {}
+T {IB = UT ln 8 / R1, 8 legs} 725 -1006 0 1 0.2 0.2 {}
+T {8 pair units, K = 8} 890 -866 0 0 0.2 0.2 {}
+T {cascode, L=4u for output resistance} 890 -686 0 0 0.2 0.2 {}
+T {mirror, 45 um2 for 0.5% match} 890 -486 0 0 0.2 0.2 {}
+N 0 -650 0 -590 {lab=}
+N 560 -1140 720 -1140 {lab=on_n}
+C {lab_wire.sym} 620 -1140 0 1 {name=l10 sig_type=std_logic lab=on_n}
+N 560 -860 600 -860 {lab=vgp}
+N 600 -860 720 -860 {lab=vgp}
+C {lab_wire.sym} 650 -860 0 1 {name=l11 sig_type=std_logic lab=vgp}
+T {~0.85 V at tt} 610 -850 0 0 0.18 0.18 {}
+N 600 -860 600 -770 {lab=vgp}
+N 600 -770 520 -770 {lab=vgp}
+N 560 -680 720 -680 {lab=vcn}
+C {lab_wire.sym} 570 -680 0 1 {name=l12 sig_type=std_logic lab=vcn}
+N 760 -750 680 -750 {lab=vgn}
+C {lab_wire.sym} 700 -750 0 1 {name=l13 sig_type=std_logic lab=vgn}
+T {~0.44 V at tt} 672 -744 0 1 0.18 0.18 {}
+N 680 -750 680 -560 {lab=vgn}
+N 680 -560 680 -480 {lab=vgn}
+N 680 -480 680 -400 {lab=vgn}
+N 560 -560 680 -560 {lab=vgn}
+N 680 -560 720 -560 {lab=vgn}
+N 560 -480 680 -480 {lab=vgn}
+N 680 -480 720 -480 {lab=vgn}
+N 560 -400 680 -400 {lab=vgn}
+N 680 -400 720 -400 {lab=vgn}
+T {OUTPUTS} 1100 -1340 0 0 0.3 0.3 {}
+N 1420 -890 1420 -960 {lab=ib1}
+N 1420 -830 1420 -710 {lab=d1}
+C {lab_wire.sym} 1420 -770 0 1 {name=l14 sig_type=std_logic lab=d1}
+N 1420 -650 1420 -590 {lab=o1}
+C {lab_wire.sym} 1420 -620 0 1 {name=l15 sig_type=std_logic lab=o1}
+N 1420 -530 1420 -510 {lab=}
+N 1420 -450 1420 -430 {lab=}
+N 1420 -370 1420 -300 {lab=vss}
+N 1420 -860 1320 -860 {lab=vss}
+N 1420 -680 1320 -680 {lab=vss}
+N 1420 -560 1320 -560 {lab=vss}
+N 1420 -480 1320 -480 {lab=vss}
+N 1420 -400 1320 -400 {lab=vss}
+N 1320 -860 1320 -680 {lab=vss}
+N 1320 -680 1320 -560 {lab=vss}
+N 1320 -560 1320 -480 {lab=vss}
+N 1320 -480 1320 -400 {lab=vss}
+N 1320 -400 1320 -300 {lab=vss}
+T {min L, highest Vt when off} 1290 -866 0 1 0.2 0.2 {}
+T {cascode, as MC1} 1290 -686 0 1 0.2 0.2 {}
+T {mirror, own instances} 1290 -486 0 1 0.2 0.2 {}
+N 1660 -890 1660 -960 {lab=ib2}
+N 1660 -830 1660 -710 {lab=d2}
+C {lab_wire.sym} 1660 -770 0 0 {name=l16 sig_type=std_logic lab=d2}
+N 1660 -650 1660 -590 {lab=o2}
+C {lab_wire.sym} 1660 -620 0 0 {name=l17 sig_type=std_logic lab=o2}
+N 1660 -530 1660 -510 {lab=}
+N 1660 -450 1660 -430 {lab=}
+N 1660 -370 1660 -300 {lab=vss}
+N 1660 -860 1760 -860 {lab=vss}
+N 1660 -680 1760 -680 {lab=vss}
+N 1660 -560 1760 -560 {lab=vss}
+N 1660 -480 1760 -480 {lab=vss}
+N 1660 -400 1760 -400 {lab=vss}
+N 1760 -860 1760 -680 {lab=vss}
+N 1760 -680 1760 -560 {lab=vss}
+N 1760 -560 1760 -480 {lab=vss}
+N 1760 -480 1760 -400 {lab=vss}
+N 1760 -400 1760 -300 {lab=vss}
+T {min L, highest Vt when off} 1790 -866 0 0 0.2 0.2 {}
+T {cascode, as MC1} 1790 -686 0 0 0.2 0.2 {}
+T {mirror, own instances} 1790 -486 0 0 0.2 0.2 {}
+N 2300 -890 2300 -960 {lab=ib3}
+N 2300 -830 2300 -710 {lab=d3}
+C {lab_wire.sym} 2300 -770 0 1 {name=l18 sig_type=std_logic lab=d3}
+N 2300 -650 2300 -590 {lab=o3}
+C {lab_wire.sym} 2300 -620 0 1 {name=l19 sig_type=std_logic lab=o3}
+N 2300 -530 2300 -510 {lab=}
+N 2300 -450 2300 -430 {lab=}
+N 2300 -370 2300 -300 {lab=vss}
+N 2300 -860 2200 -860 {lab=vss}
+N 2300 -680 2200 -680 {lab=vss}
+N 2300 -560 2200 -560 {lab=vss}
+N 2300 -480 2200 -480 {lab=vss}
+N 2300 -400 2200 -400 {lab=vss}
+N 2200 -860 2200 -680 {lab=vss}
+N 2200 -680 2200 -560 {lab=vss}
+N 2200 -560 2200 -480 {lab=vss}
+N 2200 -480 2200 -400 {lab=vss}
+N 2200 -400 2200 -300 {lab=vss}
+T {min L, highest Vt when off} 2170 -866 0 1 0.2 0.2 {}
+T {cascode, as MC1} 2170 -686 0 1 0.2 0.2 {}
+T {mirror, own instances} 2170 -486 0 1 0.2 0.2 {}
+N 2540 -890 2540 -960 {lab=ib4}
+N 2540 -830 2540 -710 {lab=d4}
+C {lab_wire.sym} 2540 -770 0 0 {name=l20 sig_type=std_logic lab=d4}
+N 2540 -650 2540 -590 {lab=o4}
+C {lab_wire.sym} 2540 -620 0 0 {name=l21 sig_type=std_logic lab=o4}
+N 2540 -530 2540 -510 {lab=}
+N 2540 -450 2540 -430 {lab=}
+N 2540 -370 2540 -300 {lab=vss}
+N 2540 -860 2640 -860 {lab=vss}
+N 2540 -680 2640 -680 {lab=vss}
+N 2540 -560 2640 -560 {lab=vss}
+N 2540 -480 2640 -480 {lab=vss}
+N 2540 -400 2640 -400 {lab=vss}
+N 2640 -860 2640 -680 {lab=vss}
+N 2640 -680 2640 -560 {lab=vss}
+N 2640 -560 2640 -480 {lab=vss}
+N 2640 -480 2640 -400 {lab=vss}
+N 2640 -400 2640 -300 {lab=vss}
+T {min L, highest Vt when off} 2670 -866 0 0 0.2 0.2 {}
+T {cascode, as MC1} 2670 -686 0 0 0.2 0.2 {}
+T {mirror, own instances} 2670 -486 0 0 0.2 0.2 {}
+N 1460 -860 1620 -860 {lab=on}
+C {lab_wire.sym} 1480 -860 0 1 {name=l22 sig_type=std_logic lab=on}
+N 1460 -680 1620 -680 {lab=vcn}
+C {lab_wire.sym} 1480 -680 0 1 {name=l23 sig_type=std_logic lab=vcn}
+N 1540 -560 1540 -480 {lab=vgn}
+N 1540 -480 1540 -400 {lab=vgn}
+N 1460 -560 1540 -560 {lab=vgn}
+N 1540 -560 1620 -560 {lab=vgn}
+N 1460 -480 1540 -480 {lab=vgn}
+N 1540 -480 1620 -480 {lab=vgn}
+N 1460 -400 1540 -400 {lab=vgn}
+N 1540 -400 1620 -400 {lab=vgn}
+C {lab_wire.sym} 1480 -560 0 1 {name=l24 sig_type=std_logic lab=vgn}
+N 2340 -860 2500 -860 {lab=on}
+C {lab_wire.sym} 2360 -860 0 1 {name=l25 sig_type=std_logic lab=on}
+N 2340 -680 2500 -680 {lab=vcn}
+C {lab_wire.sym} 2360 -680 0 1 {name=l26 sig_type=std_logic lab=vcn}
+N 2420 -560 2420 -480 {lab=vgn}
+N 2420 -480 2420 -400 {lab=vgn}
+N 2340 -560 2420 -560 {lab=vgn}
+N 2420 -560 2500 -560 {lab=vgn}
+N 2340 -480 2420 -480 {lab=vgn}
+N 2420 -480 2500 -480 {lab=vgn}
+N 2340 -400 2420 -400 {lab=vgn}
+N 2420 -400 2500 -400 {lab=vgn}
+C {lab_wire.sym} 2360 -560 0 1 {name=l27 sig_type=std_logic lab=vgn}
+N -100 -1240 0 -1240 {lab=vdd}
+N 0 -1240 420 -1240 {lab=vdd}
+N 420 -1240 520 -1240 {lab=vdd}
+N 520 -1240 760 -1240 {lab=vdd}
+N 760 -1240 860 -1240 {lab=vdd}
+N -100 -1240 -140 -1240 {lab=vdd}
+N -100 -300 0 -300 {lab=vss}
+N 0 -300 420 -300 {lab=vss}
+N 420 -300 520 -300 {lab=vss}
+N 520 -300 760 -300 {lab=vss}
+N 760 -300 860 -300 {lab=vss}
+N 860 -300 1320 -300 {lab=vss}
+N 1320 -300 1420 -300 {lab=vss}
+N 1420 -300 1660 -300 {lab=vss}
+N 1660 -300 1760 -300 {lab=vss}
+N 1760 -300 2200 -300 {lab=vss}
+N 2200 -300 2300 -300 {lab=vss}
+N 2300 -300 2540 -300 {lab=vss}
+N 2540 -300 2640 -300 {lab=vss}
+N -100 -300 -140 -300 {lab=vss}
+T {START-UP} -320 -200 0 0 0.3 0.3 {}
+N 0 -100 0 -30 {lab=vdd}
+N 0 30 0 110 {lab=pe}
+C {lab_wire.sym} 0 80 0 0 {name=l28 sig_type=std_logic lab=pe}
+N 0 170 0 190 {lab=}
+N 0 250 0 270 {lab=}
+N 0 330 0 350 {lab=}
+N 0 410 0 430 {lab=}
+N 0 490 0 510 {lab=}
+N 0 570 0 620 {lab=x}
+N 0 620 0 690 {lab=x}
+N 0 750 0 840 {lab=vss}
+N -40 0 -80 0 {lab=on_n}
+N -40 140 -60 140 {lab=vcn}
+N -40 220 -60 220 {lab=vcn}
+N -40 300 -60 300 {lab=vcn}
+N -40 380 -60 380 {lab=vcn}
+N -40 460 -60 460 {lab=vcn}
+N -40 540 -60 540 {lab=vcn}
+N -60 140 -60 220 {lab=vcn}
+N -60 220 -60 300 {lab=vcn}
+N -60 300 -60 340 {lab=vcn}
+N -60 340 -60 380 {lab=vcn}
+N -60 380 -60 460 {lab=vcn}
+N -60 460 -60 540 {lab=vcn}
+N -60 340 -100 340 {lab=vcn}
+C {lab_pin.sym} -100 340 0 0 {name=l29 sig_type=std_logic lab=vcn}
+N -40 720 -80 720 {lab=vgn}
+C {lab_pin.sym} -80 720 0 0 {name=l30 sig_type=std_logic lab=vgn}
+N 0 0 100 0 {lab=vdd}
+N 0 140 100 140 {lab=vdd}
+N 0 220 100 220 {lab=vdd}
+N 0 300 100 300 {lab=vdd}
+N 0 380 100 380 {lab=vdd}
+N 0 460 100 460 {lab=vdd}
+N 0 540 100 540 {lab=vdd}
+N 100 540 100 460 {lab=vdd}
+N 100 460 100 380 {lab=vdd}
+N 100 380 100 300 {lab=vdd}
+N 100 300 100 220 {lab=vdd}
+N 100 220 100 140 {lab=vdd}
+N 100 140 100 0 {lab=vdd}
+N 100 0 100 -100 {lab=vdd}
+N 0 720 100 720 {lab=vss}
+N 100 720 100 840 {lab=vss}
+T {enables the pull-up} 130 -6 0 0 0.2 0.2 {}
+T {weak pull-up, 6 x 10u, fades as vcn rises} 130 334 0 0 0.2 0.2 {}
+T {senses vgn, outruns MPU} 130 714 0 0 0.2 0.2 {}
+N 0 620 380 620 {lab=x}
+C {lab_wire.sym} 200 620 0 1 {name=l31 sig_type=std_logic lab=x}
+T {~0 V at tt} 180 630 0 0 0.18 0.18 {}
+N 420 560 380 560 {lab=x}
+N 380 560 380 620 {lab=x}
+N 380 620 380 720 {lab=x}
+N 380 720 420 720 {lab=x}
+N 460 530 460 480 {lab=vgp}
+C {lab_pin.sym} 460 480 3 0 {name=l32 sig_type=std_logic lab=vgp}
+N 460 590 460 690 {lab=sx}
+C {lab_wire.sym} 460 640 0 0 {name=l33 sig_type=std_logic lab=sx}
+N 460 750 460 840 {lab=vss}
+N 460 560 560 560 {lab=vss}
+N 560 560 560 720 {lab=vss}
+N 560 720 560 840 {lab=vss}
+N 460 720 560 720 {lab=vss}
+T {kick, min L leaks least} 590 554 0 0 0.2 0.2 {}
+T {long tail limits the kick} 590 714 0 0 0.2 0.2 {}
+T {POWER-DOWN} 860 -200 0 0 0.3 0.3 {}
+N 980 -100 980 -30 {lab=vdd}
+N 980 30 980 110 {lab=vgp}
+C {lab_pin.sym} 980 110 1 0 {name=l34 sig_type=std_logic lab=vgp}
+N 940 0 900 0 {lab=on}
+N 980 0 1080 0 {lab=vdd}
+N 1080 0 1080 -100 {lab=vdd}
+T {holds vgp at vdd when off} 1110 -6 0 0 0.2 0.2 {}
+N 1100 690 1100 640 {lab=vgn}
+C {lab_pin.sym} 1100 640 3 0 {name=l35 sig_type=std_logic lab=vgn}
+N 1100 750 1100 840 {lab=vss}
+N 1100 720 1000 720 {lab=vss}
+N 1000 720 1000 840 {lab=vss}
+N 1340 690 1340 640 {lab=vcn}
+C {lab_pin.sym} 1340 640 3 0 {name=l36 sig_type=std_logic lab=vcn}
+N 1340 750 1340 840 {lab=vss}
+N 1340 720 1440 720 {lab=vss}
+N 1440 720 1440 840 {lab=vss}
+N 1780 690 1780 640 {lab=x}
+C {lab_pin.sym} 1780 640 3 0 {name=l37 sig_type=std_logic lab=x}
+N 1780 750 1780 840 {lab=vss}
+N 1780 720 1880 720 {lab=vss}
+N 1880 720 1880 840 {lab=vss}
+N 1140 720 1300 720 {lab=on_n}
+C {lab_wire.sym} 1160 720 0 1 {name=l38 sig_type=std_logic lab=on_n}
+N 1740 720 1700 720 {lab=on_n}
+C {lab_pin.sym} 1700 720 0 0 {name=l39 sig_type=std_logic lab=on_n}
+T {min L, least leakage} 970 714 0 1 0.2 0.2 {}
+T {min L, least leakage} 1470 714 0 0 0.2 0.2 {}
+T {keeps the kick off} 1910 714 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 2080 540 0 0 0.3 0.3 {}
+N 2140 690 2140 640 {lab=vgn}
+C {lab_pin.sym} 2140 640 3 0 {name=l40 sig_type=std_logic lab=vgn}
+N 2140 750 2140 840 {lab=vss}
+T {estimated wire load} 2155 770 0 0 0.2 0.2 {}
+N 2340 690 2340 640 {lab=vcn}
+C {lab_pin.sym} 2340 640 3 0 {name=l41 sig_type=std_logic lab=vcn}
+N 2340 750 2340 840 {lab=vss}
+T {estimated wire load} 2355 770 0 0 0.2 0.2 {}
+N 2540 690 2540 640 {lab=vgp}
+C {lab_pin.sym} 2540 640 3 0 {name=l42 sig_type=std_logic lab=vgp}
+N 2540 750 2540 840 {lab=vss}
+T {estimated wire load} 2555 770 0 0 0.2 0.2 {}
+N -100 -100 0 -100 {lab=vdd}
+N 0 -100 100 -100 {lab=vdd}
+N 100 -100 980 -100 {lab=vdd}
+N 980 -100 1080 -100 {lab=vdd}
+C {lab_pin.sym} -100 -100 0 0 {name=l43 sig_type=std_logic lab=vdd}
+N -100 840 0 840 {lab=vss}
+N 0 840 100 840 {lab=vss}
+N 100 840 460 840 {lab=vss}
+N 460 840 560 840 {lab=vss}
+N 560 840 1000 840 {lab=vss}
+N 1000 840 1100 840 {lab=vss}
+N 1100 840 1340 840 {lab=vss}
+N 1340 840 1440 840 {lab=vss}
+N 1440 840 1780 840 {lab=vss}
+N 1780 840 1880 840 {lab=vss}
+N 1880 840 2140 840 {lab=vss}
+N 2140 840 2340 840 {lab=vss}
+N 2340 840 2540 840 {lab=vss}
+C {lab_pin.sym} -100 840 0 0 {name=l44 sig_type=std_logic lab=vss}

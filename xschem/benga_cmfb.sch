@@ -19,16 +19,16 @@ C {lab_pin.sym} -380 -200 0 1 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -440 -160 0 0 {name=l7 sig_type=std_logic lab=cx}
 C {opin.sym} -380 -160 0 0 {name=p7 lab=cx}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 -320 0 1 {name=MT1
-l=4u
-w=4u
+l=5.6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 410 -320 0 0 {name=MT2
-l=4u
-w=4u
+l=5.6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} -60 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 260 -320 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -170 0 0 {name=MC1
 l=1u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -46,7 +46,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 1 {name=MC2
 l=1u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -54,7 +54,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -170 0 0 {name=MC4
 l=1u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -170 0 1 {name=MC3
 l=1u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -76,7 +76,7 @@ C {lab_wire.sym} 260 -170 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_wire.sym} 440 -70 0 0 {name=l15 sig_type=std_logic lab=cy}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MDY
 l=2u
-w=0.75u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -84,14 +84,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=MDX
 l=2u
-w=0.75u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 120 0 1 {name=RDY
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -100,7 +100,7 @@ b=7
 m=1
 }
 C {sg13g2_pr/rppd.sym} 260 120 0 0 {name=RDX
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -119,13 +119,14 @@ C {capa.sym} 600 -20 0 0 {name=C1
 m=1
 value=2f}
 T {DIFFERENCE PAIRS} -60 -500 0 0 0.4 0.4 {}
-T {one 0.5 uA unit each} 150 -385 0 0 0.25 0.25 {}
+T {one unit each} 150 -385 0 0 0.25 0.25 {}
 T {sense gates on the outputs
 reference gates on vcm} 640 -200 0 0 0.25 0.25 {}
 T {DIODE LOADS} -320 -10 0 0 0.4 0.4 {}
 T {unit W/L and resistor, copied into
 the fold sinks, at a quarter of the
-unit area for a fast cx node} 640 40 0 0 0.25 0.25 {}
+unit area, so the cx pole stays well
+above node A's loop crossing} 640 40 0 0 0.25 0.25 {}
 T {estimated wire loads} -60 240 0 0 0.25 0.25 {}
 N -440 -400 -380 -400 {lab=vdd}
 N -440 -360 -380 -360 {lab=vss}

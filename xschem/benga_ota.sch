@@ -28,16 +28,24 @@ C {ipin.sym} -600 -400 0 0 {name=p11 lab=on}
 C {lab_pin.sym} -540 -400 0 1 {name=l100 sig_type=std_logic lab=on}
 N -600 -400 -540 -400 {lab=on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -720 0 1 {name=MPB
-l=4u
-w=4u
+l=5.6u
+w=5.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -720 0 0 {name=MPD
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -720 0 0 {name=MPN
-l=4u
-w=4u
+l=5.6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -46,14 +54,14 @@ spiceprefix=X
 C {lab_pin.sym} -60 -620 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -560 0 1 {name=MNB
 l=4u
-w=1.5u
+w=1.875u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 120 -440 0 0 {name=RNB
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -65,14 +73,14 @@ C {lab_wire.sym} 120 -500 0 1 {name=l12 sig_type=std_logic lab=rnb}
 C {lab_wire.sym} 120 -660 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -560 0 0 {name=MNP
 l=4u
-w=1.5u
+w=1.875u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 440 -440 0 1 {name=RNP
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -82,24 +90,33 @@ m=1
 }
 C {lab_wire.sym} 440 -500 0 0 {name=l14 sig_type=std_logic lab=rnp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -720 0 1 {name=MPL
-l=10u
-w=0.83u
+l=5.6u
+w=6.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 440 -840 0 0 {name=RPL
+w=0.625u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=15
+m=1
+}
 C {lab_pin.sym} 520 -720 0 1 {name=l15 sig_type=std_logic lab=pl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -560 0 0 {name=MNQ
 l=4u
-w=1.5u
+w=1.875u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 680 -440 0 1 {name=RNQ
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -111,16 +128,25 @@ C {lab_wire.sym} 680 -500 0 0 {name=l16 sig_type=std_logic lab=rnq}
 C {lab_pin.sym} 600 -560 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -720 0 1 {name=MPQ
 l=10u
-w=0.5u
+w=0.625u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 680 -840 0 0 {name=RPQ
+w=0.625u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
 C {lab_pin.sym} 760 -720 0 1 {name=l18 sig_type=std_logic lab=pcas}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -720 0 0 {name=MPC
-l=4u
-w=4u
+l=5.6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -129,14 +155,14 @@ spiceprefix=X
 C {lab_pin.sym} 940 -720 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -560 0 1 {name=MNC
 l=1u
-w=1u
+w=1.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1020 -440 0 0 {name=RNC
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -148,16 +174,25 @@ C {lab_wire.sym} 1020 -500 0 1 {name=l20 sig_type=std_logic lab=rnc}
 C {lab_pin.sym} 1100 -560 0 1 {name=l21 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} -40 -340 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -720 0 0 {name=ML1
-l=10u
-w=3.36u
+l=5.6u
+w=25u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 1340 -840 0 0 {name=RL1
+w=1.22u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -600 0 0 {name=MQ1
 l=1u
-w=16u
+w=20u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -165,7 +200,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -500 0 0 {name=MK1
 l=1u
-w=8u
+w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -173,14 +208,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -340 0 0 {name=MS1
 l=4u
-w=9u
+w=11.25u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -220 0 1 {name=RS1
-w=3u
+w=3.75u
 l=25u
 model=rppd
 body=vss
@@ -191,14 +226,14 @@ m=1
 C {lab_wire.sym} 1340 -280 0 0 {name=l23 sig_type=std_logic lab=rs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -340 0 1 {name=MF1
 l=2u
-w=0.75u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1540 -220 0 0 {name=RF1
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -216,16 +251,25 @@ C {lab_pin.sym} 1260 -500 0 0 {name=l30 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1260 -340 0 0 {name=l31 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 -340 0 1 {name=l32 sig_type=std_logic lab=cx}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -720 0 1 {name=ML2
-l=10u
-w=3.36u
+l=5.6u
+w=25u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 2440 -840 0 0 {name=RL2
+w=1.22u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -600 0 1 {name=MQ2
 l=1u
-w=16u
+w=20u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -233,7 +277,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -500 0 1 {name=MK2
 l=1u
-w=8u
+w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -241,14 +285,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -340 0 1 {name=MS2
 l=4u
-w=9u
+w=11.25u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -220 0 0 {name=RS2
-w=3u
+w=3.75u
 l=25u
 model=rppd
 body=vss
@@ -259,14 +303,14 @@ m=1
 C {lab_wire.sym} 2440 -280 0 1 {name=l33 sig_type=std_logic lab=rs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -340 0 0 {name=MF2
 l=2u
-w=0.75u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2240 -220 0 1 {name=RF2
-w=0.5u
+w=0.625u
 l=25u
 model=rppd
 body=vss
@@ -284,16 +328,16 @@ C {lab_pin.sym} 2520 -500 0 1 {name=l40 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2520 -340 0 1 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2160 -340 0 0 {name=l42 sig_type=std_logic lab=cx}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -720 0 0 {name=MT1
-l=4u
-w=8u
+l=5.6u
+w=14u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -560 0 0 {name=M1
-l=1u
-w=16u
+l=1.4u
+w=28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -302,16 +346,16 @@ spiceprefix=X
 C {lab_pin.sym} 1580 -720 0 0 {name=l43 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1580 -560 0 0 {name=l44 sig_type=std_logic lab=inp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -720 0 1 {name=MT2
-l=4u
-w=8u
+l=5.6u
+w=14u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -560 0 1 {name=M2
-l=1u
-w=16u
+l=1.4u
+w=28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -322,7 +366,7 @@ C {lab_pin.sym} 2200 -560 0 1 {name=l46 sig_type=std_logic lab=inn}
 C {lab_wire.sym} 1440 -400 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {lab_wire.sym} 2380 -400 0 0 {name=l48 sig_type=std_logic lab=d2}
 C {sg13g2_pr/rppd.sym} 1760 -610 0 0 {name=RD1
-w=0.5u
+w=0.625u
 l=29.4u
 model=rppd
 body=vss
@@ -331,7 +375,7 @@ b=3
 m=1
 }
 C {sg13g2_pr/rppd.sym} 2020 -610 2 0 {name=RD2
-w=0.5u
+w=0.625u
 l=29.4u
 model=rppd
 body=vss
@@ -342,13 +386,11 @@ m=1
 C {lab_wire.sym} 1730 -640 0 0 {name=l49 sig_type=std_logic lab=s1}
 C {lab_wire.sym} 1910 -560 0 0 {name=l50 sig_type=std_logic lab=sm}
 C {lab_wire.sym} 2090 -640 0 0 {name=l51 sig_type=std_logic lab=s2}
-C {lab_pin.sym} -40 -800 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -120 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1610 -20 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1610 260 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1550 40 0 0 {name=l56 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1550 60 0 0 {name=l57 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1550 80 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1830 120 0 1 {name=l59 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1830 140 0 1 {name=l60 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1830 160 0 1 {name=l61 sig_type=std_logic lab=d1}
@@ -356,7 +398,6 @@ C {lab_pin.sym} 1830 180 0 1 {name=l62 sig_type=std_logic lab=d2}
 C {lab_wire.sym} 1820 40 0 0 {name=l63 sig_type=std_logic lab=ga}
 C {lab_wire.sym} 1820 80 0 0 {name=l64 sig_type=std_logic lab=gb}
 C {benga_adabias.sym} 1690 120 0 0 {name=XADA}
-C {lab_pin.sym} 1590 100 0 0 {name=l101 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2310 20 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2310 220 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2250 80 0 0 {name=l67 sig_type=std_logic lab=senp}
@@ -390,7 +431,7 @@ m=1
 value=3f}
 C {lab_pin.sym} 500 -100 0 1 {name=l77 sig_type=std_logic lab=s2}
 C {lab_pin.sym} -40 20 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {BIAS} -80 -900 0 0 0.4 0.4 {}
+T {BIAS} -80 -1000 0 0 0.4 0.4 {}
 T {0.5 uA reference} -80 -310 0 0 0.25 0.25 {}
 T {sink bias nb} 100 -310 0 0 0.25 0.25 {}
 T {load bias pl} 400 -310 0 0 0.25 0.25 {}
@@ -400,15 +441,17 @@ so the sinks keep about 0.14 V over their
 resistor at 27 C, PTAT like the rest
 of the constant-gm bias. That leaves the
 cascodes room at 85 C and 1.14 V.} 920 -310 0 0 0.22 0.22 {}
-T {INPUT PAIR AND FOLD} 1220 -900 0 0 0.4 0.4 {}
-T {split tails, two 0.5 uA units each} 1620 -905 0 0 0.25 0.25 {}
+T {INPUT PAIR AND FOLD} 1220 -1000 0 0 0.4 0.4 {}
+T {split tails, two units each
+mirrors on ibias use L=5.6u for tail matching} 1620 -1035 0 0 0.25 0.25 {}
 T {Moderate inversion keeps 0.155 V of headroom at 1.14 V
-and -20 C with the input 25 mV above vcm.} 1620 -870 0 0 0.22 0.22 {}
+and -20 C with the input 25 mV above vcm.} 1620 -970 0 0 0.22 0.22 {}
 T {weak inversion, gm/Id about 24
-bulk tied to source} 1770 -530 0 0 0.25 0.25 {}
-T {four rppd segments a half} 1770 -465 0 0 0.25 0.25 {}
-T {About 61.5 kOhm a half, which with 2/gm
-sets Gm near 5.7 uS.} 1770 -435 0 0 0.22 0.22 {}
+bulk tied to source
+gate area set for matching} 1770 -530 0 0 0.25 0.25 {}
+T {four rppd segments a half} 1770 -445 0 0 0.25 0.25 {}
+T {About 49 kOhm a half, which with 2/gm
+sets Gm near 7.1 uS.} 1770 -415 0 0 0.22 0.22 {}
 T {CMFB share, one unit in W/L, twice R.
 A quarter of the unit area keeps the cx
 pole well above node A's loop crossing.} 1770 -330 0 0 0.25 0.25 {}
@@ -490,27 +533,17 @@ N 1020 -610 1020 -590 {lab=ncas}
 N 1060 -610 1060 -560 {lab=ncas}
 N 1020 -610 1060 -610 {lab=ncas}
 N 1060 -560 1100 -560 {lab=ncas}
-N 0 -800 0 -760 {lab=vdd}
+N 0 -900 0 -760 {lab=vdd}
 N 0 -760 0 -750 {lab=vdd}
 N -10 -720 0 -720 {lab=vdd}
 N -10 -760 -10 -720 {lab=vdd}
 N -10 -760 0 -760 {lab=vdd}
-N 120 -800 120 -760 {lab=vdd}
+N 120 -900 120 -760 {lab=vdd}
 N 120 -760 120 -750 {lab=vdd}
 N 120 -720 130 -720 {lab=vdd}
 N 130 -760 130 -720 {lab=vdd}
 N 120 -760 130 -760 {lab=vdd}
-N 440 -800 440 -760 {lab=vdd}
-N 440 -760 440 -750 {lab=vdd}
-N 430 -720 440 -720 {lab=vdd}
-N 430 -760 430 -720 {lab=vdd}
-N 430 -760 440 -760 {lab=vdd}
-N 680 -800 680 -760 {lab=vdd}
-N 680 -760 680 -750 {lab=vdd}
-N 670 -720 680 -720 {lab=vdd}
-N 670 -760 670 -720 {lab=vdd}
-N 670 -760 680 -760 {lab=vdd}
-N 1020 -800 1020 -760 {lab=vdd}
+N 1020 -900 1020 -760 {lab=vdd}
 N 1020 -760 1020 -750 {lab=vdd}
 N 1020 -720 1030 -720 {lab=vdd}
 N 1030 -760 1030 -720 {lab=vdd}
@@ -537,13 +570,6 @@ N 1530 -340 1540 -340 {lab=vss}
 N 1530 -340 1530 -300 {lab=vss}
 N 1520 -300 1530 -300 {lab=vss}
 N 1520 -300 1520 -120 {lab=vss}
-N 1340 -800 1340 -760 {lab=vdd}
-N 1340 -760 1340 -750 {lab=vdd}
-N 1340 -720 1350 -720 {lab=vdd}
-N 1350 -760 1350 -720 {lab=vdd}
-N 1340 -760 1350 -760 {lab=vdd}
-N 1340 -600 1350 -600 {lab=vdd}
-N 1350 -720 1350 -600 {lab=vdd}
 N 1340 -690 1340 -660 {lab=l1}
 N 1340 -660 1340 -630 {lab=l1}
 N 1340 -570 1340 -550 {lab=outn}
@@ -574,13 +600,6 @@ N 2240 -340 2250 -340 {lab=vss}
 N 2250 -340 2250 -300 {lab=vss}
 N 2250 -300 2260 -300 {lab=vss}
 N 2260 -300 2260 -120 {lab=vss}
-N 2440 -800 2440 -760 {lab=vdd}
-N 2440 -760 2440 -750 {lab=vdd}
-N 2430 -720 2440 -720 {lab=vdd}
-N 2430 -760 2430 -720 {lab=vdd}
-N 2430 -760 2440 -760 {lab=vdd}
-N 2430 -600 2440 -600 {lab=vdd}
-N 2430 -720 2430 -600 {lab=vdd}
 N 2440 -690 2440 -660 {lab=l2}
 N 2440 -660 2440 -630 {lab=l2}
 N 2440 -570 2440 -550 {lab=outp}
@@ -597,7 +616,7 @@ N 2480 -500 2520 -500 {lab=ncas}
 N 2480 -340 2520 -340 {lab=nb}
 N 2160 -340 2200 -340 {lab=cx}
 N 2240 -400 2240 -370 {lab=d2}
-N 1660 -800 1660 -760 {lab=vdd}
+N 1660 -900 1660 -760 {lab=vdd}
 N 1660 -760 1660 -750 {lab=vdd}
 N 1660 -720 1670 -720 {lab=vdd}
 N 1670 -760 1670 -720 {lab=vdd}
@@ -611,7 +630,7 @@ N 1660 -600 1670 -600 {lab=s1}
 N 1580 -720 1620 -720 {lab=ibias}
 N 1580 -560 1620 -560 {lab=inp}
 N 1660 -530 1660 -400 {lab=d1}
-N 2120 -800 2120 -760 {lab=vdd}
+N 2120 -900 2120 -760 {lab=vdd}
 N 2120 -760 2120 -750 {lab=vdd}
 N 2110 -720 2120 -720 {lab=vdd}
 N 2110 -760 2110 -720 {lab=vdd}
@@ -639,15 +658,20 @@ N 1910 -560 2020 -560 {lab=sm}
 N 2020 -580 2020 -560 {lab=sm}
 N 2020 -640 2090 -640 {lab=s2}
 N 2090 -640 2120 -640 {lab=s2}
-N -40 -800 0 -800 {lab=vdd}
-N 0 -800 120 -800 {lab=vdd}
-N 120 -800 440 -800 {lab=vdd}
-N 440 -800 680 -800 {lab=vdd}
-N 680 -800 1020 -800 {lab=vdd}
-N 1020 -800 1340 -800 {lab=vdd}
-N 1340 -800 1660 -800 {lab=vdd}
-N 1660 -800 2120 -800 {lab=vdd}
-N 2120 -800 2440 -800 {lab=vdd}
+N -240 -900 -200 -900 {lab=vdd}
+N -200 -900 0 -900 {lab=vdd}
+N 0 -900 120 -900 {lab=vdd}
+N 120 -900 410 -900 {lab=vdd}
+N 410 -900 440 -900 {lab=vdd}
+N 440 -900 650 -900 {lab=vdd}
+N 650 -900 680 -900 {lab=vdd}
+N 680 -900 1020 -900 {lab=vdd}
+N 1020 -900 1340 -900 {lab=vdd}
+N 1340 -900 1380 -900 {lab=vdd}
+N 1380 -900 1660 -900 {lab=vdd}
+N 1660 -900 2120 -900 {lab=vdd}
+N 2120 -900 2400 -900 {lab=vdd}
+N 2400 -900 2440 -900 {lab=vdd}
 N 1220 -120 1340 -120 {lab=vss}
 N 1340 -120 1360 -120 {lab=vss}
 N 1360 -120 1520 -120 {lab=vss}
@@ -662,7 +686,6 @@ N 1650 240 1650 260 {lab=vss}
 N 1610 260 1650 260 {lab=vss}
 N 1550 40 1590 40 {lab=inp}
 N 1550 60 1590 60 {lab=inn}
-N 1550 80 1590 80 {lab=nb}
 N 1790 120 1830 120 {lab=s1}
 N 1790 140 1830 140 {lab=s2}
 N 1790 160 1830 160 {lab=d1}
@@ -702,3 +725,97 @@ N 100 20 200 20 {lab=vss}
 N 200 20 300 20 {lab=vss}
 N 300 20 400 20 {lab=vss}
 N 400 20 500 20 {lab=vss}
+C {lab_pin.sym} -240 -900 0 0 {name=l52 sig_type=std_logic lab=vdd}
+N -200 -900 -200 -760 {lab=vdd}
+N -200 -760 -200 -750 {lab=vdd}
+N -200 -720 -190 -720 {lab=vdd}
+N -190 -720 -190 -760 {lab=vdd}
+N -190 -760 -200 -760 {lab=vdd}
+N -280 -720 -240 -720 {lab=on}
+C {lab_pin.sym} -280 -720 0 0 {name=l120 sig_type=std_logic lab=on}
+N -200 -690 -200 -640 {lab=ibias}
+C {lab_pin.sym} -200 -640 0 0 {name=l121 sig_type=std_logic lab=ibias}
+N 440 -900 440 -870 {lab=vdd}
+N 440 -810 440 -765 {lab=rpl}
+N 440 -765 440 -750 {lab=rpl}
+C {lab_wire.sym} 440 -765 0 1 {name=l122 sig_type=std_logic lab=rpl}
+N 410 -900 410 -720 {lab=vdd}
+N 410 -720 440 -720 {lab=vdd}
+N 680 -900 680 -870 {lab=vdd}
+N 680 -810 680 -765 {lab=rpq}
+N 680 -765 680 -750 {lab=rpq}
+C {lab_wire.sym} 680 -765 0 1 {name=l123 sig_type=std_logic lab=rpq}
+N 650 -900 650 -720 {lab=vdd}
+N 650 -720 680 -720 {lab=vdd}
+N 1340 -900 1340 -870 {lab=vdd}
+N 1340 -810 1340 -765 {lab=rl1}
+N 1340 -765 1340 -750 {lab=rl1}
+C {lab_wire.sym} 1340 -765 0 0 {name=l124 sig_type=std_logic lab=rl1}
+N 1380 -900 1380 -720 {lab=vdd}
+N 1340 -720 1380 -720 {lab=vdd}
+N 1340 -600 1380 -600 {lab=vdd}
+N 1380 -720 1380 -600 {lab=vdd}
+N 2440 -900 2440 -870 {lab=vdd}
+N 2440 -810 2440 -765 {lab=rl2}
+N 2440 -765 2440 -750 {lab=rl2}
+C {lab_wire.sym} 2440 -765 0 1 {name=l125 sig_type=std_logic lab=rl2}
+N 2400 -900 2400 -720 {lab=vdd}
+N 2400 -720 2440 -720 {lab=vdd}
+N 2400 -600 2440 -600 {lab=vdd}
+N 2400 -720 2400 -600 {lab=vdd}
+N 1550 100 1590 100 {lab=ibias}
+C {lab_pin.sym} 1550 100 0 0 {name=l126 sig_type=std_logic lab=ibias}
+N 1550 120 1590 120 {lab=on}
+C {lab_pin.sym} 1550 120 0 0 {name=l101 sig_type=std_logic lab=on}
+T {units are 1.25 times MPB, 0.625 uA at tt} -80 -955 0 0 0.25 0.25 {}
+T {Off, ibias goes to vdd, so every
+PMOS mirror is cut off and no
+node of the cell floats.} -330 -615 0 0 0.22 0.22 {}
+T {the same drop at a
+quarter of the current} 400 -280 0 0 0.22 0.22 {}
+T {RPQ lowers pcas by about 50 mV,
+which gives the degenerated
+loads their headroom.} 640 -280 0 0 0.22 0.22 {}
+T {About 0.11 V across RL1 and RL2 at tt
+cuts the load noise by a third.} 2660 -850 0 0 0.22 0.22 {}
+T {OPERATING POINT AT TT} -600 -350 0 0 0.4 0.4 {}
+T {1.2 V, 27 C, outputs at vcm
+d1 0.20 V, s1 0.81 V, l1 0.78 V, rl1 1.09 V
+pcas 0.34 V, ncas 0.45 V
+load 2.55 uA, fold sink 3.39 uA
+pair 2.11 uA, tail 1.24 uA a side} -600 -305 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -495 0 0 {name=MPU1
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -380 -525 -380 -555 {lab=vdd}
+C {lab_pin.sym} -380 -555 0 1 {name=l901 sig_type=std_logic lab=vdd}
+N -380 -495 -370 -495 {lab=vdd}
+N -370 -495 -370 -535 {lab=vdd}
+N -370 -535 -380 -535 {lab=vdd}
+N -460 -495 -420 -495 {lab=on}
+C {lab_pin.sym} -460 -495 0 0 {name=l902 sig_type=std_logic lab=on}
+N -380 -465 -380 -435 {lab=outp}
+C {lab_pin.sym} -380 -435 0 1 {name=l903 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} -230 -495 0 0 {name=MPU2
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -210 -525 -210 -555 {lab=vdd}
+C {lab_pin.sym} -210 -555 0 1 {name=l904 sig_type=std_logic lab=vdd}
+N -210 -495 -200 -495 {lab=vdd}
+N -200 -495 -200 -535 {lab=vdd}
+N -200 -535 -210 -535 {lab=vdd}
+N -290 -495 -250 -495 {lab=on}
+C {lab_pin.sym} -290 -495 0 0 {name=l905 sig_type=std_logic lab=on}
+N -210 -465 -210 -435 {lab=outn}
+C {lab_pin.sym} -210 -435 0 1 {name=l906 sig_type=std_logic lab=outn}
+T {Off, the outputs go to vdd.} -420 -405 0 0 0.22 0.22 {}

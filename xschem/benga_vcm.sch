@@ -4,23 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
-N -400 -700 -360 -700 {lab=vdd}
-C {lab_pin.sym} -360 -700 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {iopin.sym} -400 -660 0 0 {name=p3 lab=vss}
-N -400 -660 -360 -660 {lab=vss}
-C {lab_pin.sym} -360 -660 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {ipin.sym} -400 -620 0 0 {name=p5 lab=on}
-N -400 -620 -360 -620 {lab=on}
-C {lab_pin.sym} -360 -620 0 1 {name=l6 sig_type=std_logic lab=on}
-C {ipin.sym} -400 -580 0 0 {name=p7 lab=on_n}
-N -400 -580 -360 -580 {lab=on_n}
-C {lab_pin.sym} -360 -580 0 1 {name=l8 sig_type=std_logic lab=on_n}
-C {opin.sym} -400 -540 0 0 {name=p9 lab=vcm}
-N -400 -540 -360 -540 {lab=vcm}
-C {lab_pin.sym} -360 -540 0 1 {name=l10 sig_type=std_logic lab=vcm}
-T {DIVIDER} 40 -840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MT
+C {iopin.sym} -100 -1000 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1000 -100 0 1 {name=p3 lab=vss}
+C {ipin.sym} -100 -840 0 0 {name=p5 lab=on}
+C {ipin.sym} -100 -900 0 0 {name=p7 lab=on_n}
+C {opin.sym} -1000 -420 0 1 {name=p9 lab=vcm}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -900 0 0 {name=MT
 l=0.5u
 w=8u
 ng=2
@@ -28,16 +17,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N -20 -700 -40 -700 {lab=on_n}
-C {lab_pin.sym} -40 -700 0 0 {name=l11 sig_type=std_logic lab=on_n}
-N 20 -730 20 -760 {lab=vdd}
-C {lab_pin.sym} 20 -760 0 1 {name=l12 sig_type=std_logic lab=vdd}
-N 20 -670 20 -640 {lab=rtop}
-C {lab_pin.sym} 20 -640 0 1 {name=l13 sig_type=std_logic lab=rtop}
-N 20 -700 90 -700 {lab=vdd}
-C {lab_pin.sym} 90 -700 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {0.9 kOhm at ss, 0.1% of the divider} -60 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 0 -780 0 0 {name=R1
 w=0.5u
 l=97u
 model=rppd
@@ -46,12 +26,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 300 -730 300 -760 {lab=rtop}
-C {lab_pin.sym} 300 -760 0 1 {name=l15 sig_type=std_logic lab=rtop}
-N 300 -670 300 -640 {lab=a1}
-C {lab_pin.sym} 300 -640 0 1 {name=l16 sig_type=std_logic lab=a1}
-T {unit, 100 kOhm, 5 over 3 sets 0.375} 240 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -700 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R2
 w=0.5u
 l=97u
 model=rppd
@@ -60,11 +35,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 500 -730 500 -760 {lab=a1}
-C {lab_pin.sym} 500 -760 0 1 {name=l17 sig_type=std_logic lab=a1}
-N 500 -670 500 -640 {lab=a2}
-C {lab_pin.sym} 500 -640 0 1 {name=l18 sig_type=std_logic lab=a2}
-C {sg13g2_pr/rppd.sym} 700 -700 0 0 {name=R3
+C {sg13g2_pr/rppd.sym} 0 -620 0 0 {name=R3
 w=0.5u
 l=97u
 model=rppd
@@ -73,11 +44,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 700 -730 700 -760 {lab=a2}
-C {lab_pin.sym} 700 -760 0 1 {name=l19 sig_type=std_logic lab=a2}
-N 700 -670 700 -640 {lab=a3}
-C {lab_pin.sym} 700 -640 0 1 {name=l20 sig_type=std_logic lab=a3}
-C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=R4
+C {sg13g2_pr/rppd.sym} 0 -540 0 0 {name=R4
 w=0.5u
 l=97u
 model=rppd
@@ -86,11 +53,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 900 -730 900 -760 {lab=a3}
-C {lab_pin.sym} 900 -760 0 1 {name=l21 sig_type=std_logic lab=a3}
-N 900 -670 900 -640 {lab=a4}
-C {lab_pin.sym} 900 -640 0 1 {name=l22 sig_type=std_logic lab=a4}
-C {sg13g2_pr/rppd.sym} 300 -440 0 0 {name=R5
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=R5
 w=0.5u
 l=97u
 model=rppd
@@ -99,11 +62,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 300 -470 300 -500 {lab=a4}
-C {lab_pin.sym} 300 -500 0 1 {name=l23 sig_type=std_logic lab=a4}
-N 300 -410 300 -380 {lab=vcm}
-C {lab_pin.sym} 300 -380 0 1 {name=l24 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/rppd.sym} 500 -440 0 0 {name=R6
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R6
 w=0.5u
 l=97u
 model=rppd
@@ -112,11 +71,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 500 -470 500 -500 {lab=vcm}
-C {lab_pin.sym} 500 -500 0 1 {name=l25 sig_type=std_logic lab=vcm}
-N 500 -410 500 -380 {lab=b1}
-C {lab_pin.sym} 500 -380 0 1 {name=l26 sig_type=std_logic lab=b1}
-C {sg13g2_pr/rppd.sym} 700 -440 0 0 {name=R7
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R7
 w=0.5u
 l=97u
 model=rppd
@@ -125,11 +80,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 700 -470 700 -500 {lab=b1}
-C {lab_pin.sym} 700 -500 0 1 {name=l27 sig_type=std_logic lab=b1}
-N 700 -410 700 -380 {lab=b2}
-C {lab_pin.sym} 700 -380 0 1 {name=l28 sig_type=std_logic lab=b2}
-C {sg13g2_pr/rppd.sym} 900 -440 0 0 {name=R8
+C {sg13g2_pr/rppd.sym} 0 -220 0 0 {name=R8
 w=0.5u
 l=97u
 model=rppd
@@ -138,12 +89,7 @@ spiceprefix=X
 b=1
 m=1
 }
-N 900 -470 900 -500 {lab=b2}
-C {lab_pin.sym} 900 -500 0 1 {name=l29 sig_type=std_logic lab=b2}
-N 900 -410 900 -380 {lab=vss}
-C {lab_pin.sym} 900 -380 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {PULL-DOWN AND DECOUPLING} 1140 -840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -700 0 0 {name=MD
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 -200 0 1 {name=MD
 l=0.13u
 w=0.5u
 ng=1
@@ -151,31 +97,63 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1120 -700 1100 -700 {lab=on_n}
-C {lab_pin.sym} 1100 -700 0 0 {name=l31 sig_type=std_logic lab=on_n}
-N 1160 -730 1160 -760 {lab=vcm}
-C {lab_pin.sym} 1160 -760 0 1 {name=l32 sig_type=std_logic lab=vcm}
-N 1160 -670 1160 -640 {lab=vss}
-C {lab_pin.sym} 1160 -640 0 1 {name=l33 sig_type=std_logic lab=vss}
-N 1160 -700 1230 -700 {lab=vss}
-C {lab_pin.sym} 1230 -700 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {min L, least leakage from vcm} 1080 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 -440 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} -900 -200 0 0 {name=C1
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-N 1140 -470 1140 -500 {lab=vcm}
-C {lab_pin.sym} 1140 -500 0 1 {name=l35 sig_type=std_logic lab=vcm}
-N 1140 -410 1140 -380 {lab=vss}
-C {lab_pin.sym} 1140 -380 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {2 pF, bottom plate on vss} 1080 -365 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -440 0 0 {name=C2
+C {capa.sym} -700 -200 0 0 {name=C2
 m=1
 value=30f}
-N 1400 -470 1400 -500 {lab=vcm}
-C {lab_pin.sym} 1400 -500 0 1 {name=l37 sig_type=std_logic lab=vcm}
-N 1400 -410 1400 -380 {lab=vss}
-C {lab_pin.sym} 1400 -380 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {estimated wire load} 1340 -365 0 0 0.2 0.2 {}
+T {DIVIDER} -60 -1100 0 0 0.3 0.3 {}
+N 0 -1000 0 -930 {lab=vdd}
+N -40 -900 -100 -900 {lab=on_n}
+N 0 -900 100 -900 {lab=vdd}
+N 100 -900 100 -1000 {lab=vdd}
+T {0.9 kOhm at ss, 0.1% of the divider} 130 -906 0 0 0.2 0.2 {}
+N 0 -870 0 -810 {lab=rtop}
+C {lab_wire.sym} 0 -840 0 0 {name=l1 sig_type=std_logic lab=rtop}
+N 0 -750 0 -730 {lab=a1}
+C {lab_wire.sym} 0 -740 0 0 {name=l2 sig_type=std_logic lab=a1}
+N 0 -670 0 -650 {lab=a2}
+C {lab_wire.sym} 0 -660 0 0 {name=l3 sig_type=std_logic lab=a2}
+N 0 -590 0 -570 {lab=a3}
+C {lab_wire.sym} 0 -580 0 0 {name=l4 sig_type=std_logic lab=a3}
+N 0 -510 0 -490 {lab=a4}
+C {lab_wire.sym} 0 -500 0 0 {name=l5 sig_type=std_logic lab=a4}
+N 0 -430 0 -420 {lab=vcm}
+N 0 -420 0 -410 {lab=vcm}
+N 0 -350 0 -330 {lab=b1}
+C {lab_wire.sym} 0 -340 0 0 {name=l6 sig_type=std_logic lab=b1}
+N 0 -270 0 -250 {lab=b2}
+C {lab_wire.sym} 0 -260 0 0 {name=l7 sig_type=std_logic lab=b2}
+N 0 -190 0 -100 {lab=vss}
+T {unit, 100 kOhm, 5 over 3 sets 0.375} -30 -786 0 1 0.2 0.2 {}
+N 0 -420 -300 -420 {lab=vcm}
+N -300 -420 -700 -420 {lab=vcm}
+N -700 -420 -900 -420 {lab=vcm}
+N -900 -420 -1000 -420 {lab=vcm}
+C {lab_wire.sym} -60 -420 0 1 {name=l8 sig_type=std_logic lab=vcm}
+T {~0.45 V at tt} -110 -410 0 0 0.18 0.18 {}
+T {PULL-DOWN AND DECOUPLING} -1000 -520 0 0 0.3 0.3 {}
+N -300 -420 -300 -230 {lab=vcm}
+N -300 -170 -300 -100 {lab=vss}
+N -260 -200 -220 -200 {lab=on_n}
+C {lab_pin.sym} -220 -200 0 1 {name=l9 sig_type=std_logic lab=on_n}
+N -300 -200 -400 -200 {lab=vss}
+N -400 -200 -400 -100 {lab=vss}
+T {min L, least leakage from vcm} -430 -206 0 1 0.2 0.2 {}
+N -900 -420 -900 -230 {lab=vcm}
+N -900 -170 -900 -100 {lab=vss}
+T {2 pF, bottom plate on vss} -885 -150 0 0 0.2 0.2 {}
+N -700 -420 -700 -230 {lab=vcm}
+N -700 -170 -700 -100 {lab=vss}
+T {estimated wire load} -685 -150 0 0 0.2 0.2 {}
+N -100 -1000 0 -1000 {lab=vdd}
+N 0 -1000 100 -1000 {lab=vdd}
+N -1000 -100 -900 -100 {lab=vss}
+N -900 -100 -700 -100 {lab=vss}
+N -700 -100 -400 -100 {lab=vss}
+N -400 -100 -300 -100 {lab=vss}
+N -300 -100 0 -100 {lab=vss}

@@ -1,0 +1,44 @@
+Benga DC transfer and output common mode over the input range, high range
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/benga_ota.spice
+.include ../build/xschem/benga_bias.spice
+.include ../build/xschem/benga_vcm.spice
+.include ../build/xschem/benga_bank.spice
+.include ../spice/benga.spice
+.param vdd=1.2
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VDIG dvdd 0 {vdd}
+
+* DIGITAL PINS
+VON pinon 0 {vdd}
+VOFF pinoff 0 0
+XDRST rst_n pinon dvdd 0 sg13g2_buf_1
+XDEN en pinon dvdd 0 sg13g2_buf_1
+XDRNG range_lo pinoff dvdd 0 sg13g2_buf_1
+
+* SOURCE, 1 kOhm per side
+VSIG sig 0 0
+ESP sp vcm sig 0 0.5
+ESN sn vcm sig 0 -0.5
+RSP sp inp 1k
+RSN sn inn 1k
+
+* DEVICE UNDER TEST
+XDUT vdd 0 inp inn outp outn vcm en range_lo rst_n benga
+CLP outp 0 0.2p
+CLN outn 0 0.2p
+
+.control
+save v(outp) v(outn) v(vcm)
+dc vsig -0.2 0.2 1m
+let vout = v(outp) - v(outn)
+let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata dc_transfer.dat vout cm_error
+.endc
+.end
