@@ -5,7 +5,7 @@ import numpy as np
 
 from benga import MeasureError
 from benga.cli import run
-from benga.waves import first_below, real
+from benga.waves import first_below, ordered, real
 from benga.wrdata import read
 
 
@@ -16,11 +16,7 @@ def transconductance(vin, iout):
     if len(vin) < 5:
         raise MeasureError(f"sweep has {len(vin)} points, too few for a derivative")
 
-    step = np.diff(vin)
-    if np.all(step < 0):
-        vin, iout = vin[::-1], iout[::-1]
-    elif not np.all(step > 0):
-        raise MeasureError("input sweep is not monotonic")
+    vin, (iout,) = ordered(vin, iout)
     if not vin[0] < 0 < vin[-1]:
         raise MeasureError(f"input sweep [{vin[0]:g}, {vin[-1]:g}] V does not span 0")
 

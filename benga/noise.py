@@ -5,7 +5,7 @@ import numpy as np
 
 from benga import MeasureError
 from benga.cli import run
-from benga.waves import frequency_scale, real, segment
+from benga.waves import frequency_scale, real, segment, trapezoid
 from benga.wrdata import read
 
 SPECTRUM = "onoise_spectrum"
@@ -45,10 +45,6 @@ def gain_magnitude(freq, gain_freq, h, low, high):
 
     log_gain = np.interp(np.log(freq), np.log(gain_freq), np.log(magnitude))
     return np.exp(log_gain)
-
-
-def trapezoid(x, y):
-    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
 
 
 def integrated_rms(freq, density, low, high):

@@ -5,26 +5,11 @@ import numpy as np
 
 from benga import MeasureError
 from benga.cli import run
-from benga.waves import real
+from benga.waves import ordered
 from benga.wrdata import read
 
 SLOPE_WINDOW = 0.02  # V either side of 0
 SLOPE_DEGREE = 3
-
-
-def ordered(vin, *columns):
-    """The sweep and its columns with the input rising."""
-    vin = real(vin, "input voltage")
-    columns = [real(column, "output") for column in columns]
-    if len(vin) < 2:
-        raise MeasureError(f"sweep has {len(vin)} points")
-
-    step = np.diff(vin)
-    if np.all(step < 0):
-        return vin[::-1], [column[::-1] for column in columns]
-    if not np.all(step > 0):
-        raise MeasureError("input sweep is not monotonic")
-    return vin, columns
 
 
 def reach(vin, peak):

@@ -18,6 +18,21 @@ def increasing(values, what):
     return values
 
 
+def ordered(vin, *columns):
+    """A swept input and its columns, turned round if the sweep falls."""
+    vin = real(vin, "input voltage")
+    columns = [real(column, "output") for column in columns]
+    if len(vin) < 2:
+        raise MeasureError(f"sweep has {len(vin)} points")
+
+    step = np.diff(vin)
+    if np.all(step < 0):
+        return vin[::-1], [column[::-1] for column in columns]
+    if not np.all(step > 0):
+        raise MeasureError("input sweep is not monotonic")
+    return vin, columns
+
+
 def frequency_scale(freq):
     freq = increasing(freq, "frequency")
     if freq[0] <= 0:
@@ -41,9 +56,12 @@ def segment(x, y, low, high, what="window", slack=0.0):
     return xs, ys
 
 
+def trapezoid(x, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
 def integral(x, y, low, high, what="window", slack=0.0):
-    xs, ys = segment(x, y, low, high, what, slack)
-    return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(xs)))
+    return trapezoid(*segment(x, y, low, high, what, slack))
 
 
 def mean(x, y, low, high, what="window", slack=0.0):
