@@ -2,8 +2,8 @@ Adaptive-bias followers in triode
 =================================
 
 The followers M8A and M8B of benga_adabias sat in triode at tt and ff_hot.
-At idle M8A had 76 mV across it against a saturation voltage of 118 mV at tt, and 20 mV against 176 mV at ff_hot.
-One benga_ota then held its Gm within 1% over 385 mVpp at tt but only 206 mVpp at ff_hot, and the whole filter had no operating point at tt, 1.26 V and -20 C (ngspice's gmin stepping, source stepping and transient fallback all failed).
+At idle M8A had 76 mV across it against a saturation voltage of 118 mV at tt, and 20 mV against 176 mV at ff_hot (scratch operating points of the gm bench on the first circuit).
+One benga_ota then held its Gm within 1% over 385 mVpp at tt but only 206 mVpp at ff_hot (gm bench, ``signoff sim`` at each corner), and the whole filter had no operating point at tt, 1.26 V and -20 C (ngspice's gmin stepping, source stepping and transient fallback all failed).
 
 Cause
 -----

@@ -16,6 +16,6 @@ Fix
 
 benga.noise now divides onoise(f) by ``|H(f)|`` at each noise frequency, with ``|H|`` interpolated from the bench's own .ac run, and integrates the square of that density.
 A test puts white noise through a 450 kHz Butterworth low-pass, where the right figure is the input density times the root of the bandwidth and the old definition reads 1.43 times lower.
-ngspice's own inoise_spectrum, integrated over the same band, agreed with the new figure to 5e-9 at every point.
+In a hand run of the noise deck at tt, ngspice's own inoise_spectrum agreed with onoise(f) over ``|H(f)|`` to 5e-9 at every point and gave the same integral.
 
 Measured this way, the circuit missed the row, so the transconductor was reworked (see the design review): degenerated loads, then the plan's 1.25 scaling of Gm, capacitors, banks and currents.
