@@ -37,11 +37,24 @@ VOP outp hold 0
 VON2 outn hold 0
 XDUT vdd 0 inp inn outp outn outp outn vcm ib on benga_ota
 
+* FOLLOWER REPLICAS
+* The extracted cell has no device names, so a kit PMOS of each follower's size
+* (M8A, M8B: 5u/1u) is held at that follower's gate, source and drain voltages,
+* and its saturation margin is the follower's. They load nothing in the cell.
+BSA rsa 0 V = v(xdut.xada.xa)
+BGA rga 0 V = v(inp)
+BDA rda 0 V = v(xdut.xada.ka)
+XRA rda rga rsa rsa sg13_lv_pmos w=5u l=1u ng=1 m=1
+BSB rsb 0 V = v(xdut.xada.xb)
+BGB rgb 0 V = v(inn)
+BDB rdb 0 V = v(xdut.xada.kb)
+XRB rdb rgb rsb rsb sg13_lv_pmos w=5u l=1u ng=1 m=1
+
 .control
 * FOLLOWER SATURATION AT IDLE
 op
-let margin_a = @n.xdut.xada.xm8a.nsg13_lv_pmos[vds] - @n.xdut.xada.xm8a.nsg13_lv_pmos[vdss]
-let margin_b = @n.xdut.xada.xm8b.nsg13_lv_pmos[vds] - @n.xdut.xada.xm8b.nsg13_lv_pmos[vdss]
+let margin_a = @n.xra.nsg13_lv_pmos[vds] - @n.xra.nsg13_lv_pmos[vdss]
+let margin_b = @n.xrb.nsg13_lv_pmos[vds] - @n.xrb.nsg13_lv_pmos[vdss]
 let follower_margin_mv = 500 * (margin_a + margin_b - abs(margin_a - margin_b))
 echo "follower_margin_mv = $&follower_margin_mv"
 

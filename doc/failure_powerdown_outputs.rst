@@ -12,7 +12,7 @@ The transconductors' ibias nodes were also left to the PMOS diode MPB with no cu
 Fix
 ---
 
-Each benga_ota has two small PMOS switches, MPU1 and MPU2 (0.5 um by 1 um, long for low leakage when on), that pull its outputs to vdd while on is low, and a third, MPD, that pulls ibias to vdd, so every PMOS mirror is cut off.
+Each benga_ota has two small PMOS switches, MPU1 and MPU2 (1 um long for low leakage when off; 0.5 um wide at first, 1 um since the cell was drawn, doc/failure_narrow_strips.rst), that pull its outputs to vdd while on is low, and a third, MPD, that pulls ibias to vdd, so every PMOS mirror is cut off.
 Node A and the outputs then sit at vdd in power-down, and the startup bench prints both output levels during its en-low window (1.2 V at tt).
 The job bench's power-down operating point now converges by ngspice's source stepping instead of the transient fallback.
 

@@ -10,7 +10,7 @@ import numpy as np
 from benga.wrdata import read
 
 RUNS = Path("build/signoff")
-STAMP = "signoff sim, tt, schematic"
+STAMP = "signoff sim, tt, extracted benga_ota"
 
 
 def figure():

@@ -289,27 +289,6 @@ C {lab_pin.sym} 2360 -450 0 0 {name=l42 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2860 -450 0 1 {name=l43 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -240 -720 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 -140 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {capa.sym} -640 40 0 0 {name=C1
-m=1
-value=2f}
-C {lab_pin.sym} -640 -20 0 1 {name=l46 sig_type=std_logic lab=ga}
-C {capa.sym} -540 40 0 0 {name=C2
-m=1
-value=2f}
-C {lab_pin.sym} -540 -20 0 1 {name=l47 sig_type=std_logic lab=gb}
-C {capa.sym} -440 40 0 0 {name=C3
-m=1
-value=2f}
-C {lab_pin.sym} -440 -20 0 1 {name=l48 sig_type=std_logic lab=xa}
-C {capa.sym} -340 40 0 0 {name=C4
-m=1
-value=2f}
-C {lab_pin.sym} -340 -20 0 1 {name=l49 sig_type=std_logic lab=xb}
-C {capa.sym} -240 40 0 0 {name=C5
-m=1
-value=2f}
-C {lab_pin.sym} -240 -20 0 1 {name=l50 sig_type=std_logic lab=nd}
-C {lab_pin.sym} -680 100 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {FOLLOWERS AND SHAPERS} -240 -820 0 0 0.4 0.4 {}
 T {follower feedback} 80 -650 0 0 0.25 0.25 {}
 T {flipped follower
@@ -520,25 +499,10 @@ N 2360 -140 2580 -140 {lab=vss}
 N 2580 -140 2600 -140 {lab=vss}
 N 2600 -140 2860 -140 {lab=vss}
 N 2860 -140 2880 -140 {lab=vss}
-N -640 -20 -640 10 {lab=ga}
-N -640 70 -640 100 {lab=vss}
-N -540 -20 -540 10 {lab=gb}
-N -540 70 -540 100 {lab=vss}
-N -440 -20 -440 10 {lab=xa}
-N -440 70 -440 100 {lab=vss}
-N -340 -20 -340 10 {lab=xb}
-N -340 70 -340 100 {lab=vss}
-N -240 -20 -240 10 {lab=nd}
-N -240 70 -240 100 {lab=vss}
-N -680 100 -640 100 {lab=vss}
-N -640 100 -540 100 {lab=vss}
-N -540 100 -440 100 {lab=vss}
-N -440 100 -340 100 {lab=vss}
-N -340 100 -240 100 {lab=vss}
 T {POWER-DOWN} -440 -1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -960 0 0 {name=MG1
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -550,7 +514,7 @@ C {lab_pin.sym} -380 -960 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -930 0 1 {name=l104 sig_type=std_logic lab=ga}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -960 0 0 {name=MG2
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

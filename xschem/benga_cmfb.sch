@@ -112,12 +112,6 @@ C {lab_pin.sym} 640 -50 0 1 {name=l16 sig_type=std_logic lab=cx}
 C {lab_wire.sym} 0 60 0 0 {name=l17 sig_type=std_logic lab=ry}
 C {lab_wire.sym} 260 60 0 1 {name=l18 sig_type=std_logic lab=rx}
 C {lab_pin.sym} -60 220 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {capa.sym} 120 -20 0 0 {name=C2
-m=1
-value=2f}
-C {capa.sym} 600 -20 0 0 {name=C1
-m=1
-value=2f}
 T {DIFFERENCE PAIRS} -60 -500 0 0 0.4 0.4 {}
 T {one unit each} 150 -385 0 0 0.25 0.25 {}
 T {sense gates on the outputs
@@ -127,7 +121,6 @@ T {unit W/L and resistor, copied into
 the fold sinks, at a quarter of the
 unit area, so the cx pole stays well
 above node A's loop crossing} 640 40 0 0 0.25 0.25 {}
-T {estimated wire loads} -60 240 0 0 0.25 0.25 {}
 N -440 -400 -380 -400 {lab=vdd}
 N -440 -360 -380 -360 {lab=vss}
 N -440 -320 -380 -320 {lab=senp}
@@ -220,6 +213,3 @@ N 20 220 120 220 {lab=vss}
 N 120 220 240 220 {lab=vss}
 N 240 220 260 220 {lab=vss}
 N 260 220 600 220 {lab=vss}
-N 120 -70 120 -50 {lab=cy}
-N 120 10 120 220 {lab=vss}
-N 600 10 600 220 {lab=vss}

@@ -37,7 +37,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -720 0 0 {name=MPD
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -406,31 +406,6 @@ C {lab_pin.sym} 2250 120 0 0 {name=l69 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2250 140 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2530 80 0 1 {name=l71 sig_type=std_logic lab=cx}
 C {benga_cmfb.sym} 2390 120 0 0 {name=XCM}
-C {capa.sym} 0 -40 0 0 {name=C1
-m=1
-value=5f}
-C {lab_pin.sym} 0 -100 0 1 {name=l72 sig_type=std_logic lab=outp}
-C {capa.sym} 100 -40 0 0 {name=C2
-m=1
-value=5f}
-C {lab_pin.sym} 100 -100 0 1 {name=l73 sig_type=std_logic lab=outn}
-C {capa.sym} 200 -40 0 0 {name=C3
-m=1
-value=3f}
-C {lab_pin.sym} 200 -100 0 1 {name=l74 sig_type=std_logic lab=d1}
-C {capa.sym} 300 -40 0 0 {name=C4
-m=1
-value=3f}
-C {lab_pin.sym} 300 -100 0 1 {name=l75 sig_type=std_logic lab=d2}
-C {capa.sym} 400 -40 0 0 {name=C5
-m=1
-value=3f}
-C {lab_pin.sym} 400 -100 0 1 {name=l76 sig_type=std_logic lab=s1}
-C {capa.sym} 500 -40 0 0 {name=C6
-m=1
-value=3f}
-C {lab_pin.sym} 500 -100 0 1 {name=l77 sig_type=std_logic lab=s2}
-C {lab_pin.sym} -40 20 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {BIAS} -80 -1000 0 0 0.4 0.4 {}
 T {0.5 uA reference} -80 -310 0 0 0.25 0.25 {}
 T {sink bias nb} 100 -310 0 0 0.25 0.25 {}
@@ -707,24 +682,6 @@ N 2250 100 2290 100 {lab=senn}
 N 2250 120 2290 120 {lab=vcm}
 N 2250 140 2290 140 {lab=ibias}
 N 2490 80 2530 80 {lab=cx}
-N 0 -100 0 -70 {lab=outp}
-N 0 -10 0 20 {lab=vss}
-N 100 -100 100 -70 {lab=outn}
-N 100 -10 100 20 {lab=vss}
-N 200 -100 200 -70 {lab=d1}
-N 200 -10 200 20 {lab=vss}
-N 300 -100 300 -70 {lab=d2}
-N 300 -10 300 20 {lab=vss}
-N 400 -100 400 -70 {lab=s1}
-N 400 -10 400 20 {lab=vss}
-N 500 -100 500 -70 {lab=s2}
-N 500 -10 500 20 {lab=vss}
-N -40 20 0 20 {lab=vss}
-N 0 20 100 20 {lab=vss}
-N 100 20 200 20 {lab=vss}
-N 200 20 300 20 {lab=vss}
-N 300 20 400 20 {lab=vss}
-N 400 20 500 20 {lab=vss}
 C {lab_pin.sym} -240 -900 0 0 {name=l52 sig_type=std_logic lab=vdd}
 N -200 -900 -200 -760 {lab=vdd}
 N -200 -760 -200 -750 {lab=vdd}
@@ -786,7 +743,7 @@ load 2.55 uA, fold sink 3.39 uA
 pair 2.11 uA, tail 1.24 uA a side} -600 -305 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -495 0 0 {name=MPU1
 l=1u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -803,7 +760,7 @@ N -380 -465 -380 -435 {lab=outp}
 C {lab_pin.sym} -380 -435 0 1 {name=l903 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_lv_pmos.sym} -230 -495 0 0 {name=MPU2
 l=1u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
