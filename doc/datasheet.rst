@@ -6,7 +6,8 @@ It runs from 1.14 to 1.26 V and from -20 to 85 C, has 0 dB passband gain, and it
 Each of its four identical transconductors is a degenerated PMOS pair whose tail current is raised by a flipped-voltage-follower adaptive bias block only as the pair starts to lose gain.
 That keeps Gm within 1% over 368 mVpp of differential input at tt, and over at least 330 mVpp at every CI corner, at a quiescent tail current of 1.25 uA.
 
-The figures here come from the signoff run that ``.ci/run`` made on a clean clone on 2026-12-23, and the curves from ``make plots`` (``signoff sim`` at tt) on the same design, both on the schematic netlists; no layout is drawn yet.
+The figures in the text come from the signoff run that ``.ci/run`` made on a clean clone on 2026-12-23 on the schematic netlists, before benga_ota was drawn.
+The curves come from ``make plots`` (``signoff sim`` at tt) with the extracted benga_ota, as their titles say, and the README gives every row with the extracted transconductor.
 Gm, both integrating capacitors, both banks and every transconductor current are 1.25 times the first design's, for noise, so Gm is 7.05 uS at tt rather than the specification's 5.7 uS.
 
 Response

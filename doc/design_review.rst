@@ -4,7 +4,7 @@ Design review
 Before design, readers who had no part in the plan worked concrete cases through it by hand.
 A second reading of the plan added two cases.
 Each finding is kept here with its fix and the run that now covers it.
-Figures come from the signoff run that ``.ci/run`` made on a clean clone on 2026-12-23 for the circuit as it now stands, on the schematic netlists, unless a row names another record.
+Figures come from the signoff run that ``.ci/run`` made on a clean clone on 2026-12-23 for the circuit as it stood before benga_ota was drawn, on the schematic netlists, unless a row names another record; the README gives the figures with the drawn cell.
 
 .. list-table::
    :header-rows: 1

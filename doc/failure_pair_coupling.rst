@@ -29,4 +29,4 @@ outp fell from 111.0 fF to 79.5 fF (extractions of the two drawings by
 `signoff extract signoff/benga_ota.toml benga_ota`).
 With this order and the resistors in 100 um segments, the ac bench gives
 427.2 kHz and a ratio of 3.971 at tt (`signoff sim signoff/benga.toml ac
---corner tt`); the README has the figures of every corner from the CI run.
+--corner tt`); the README has the figures of every corner from a whole `signoff run`.

@@ -22,7 +22,7 @@ This is a deviation that the design review records with its reason.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/benga.toml` of the CI run on a clean clone on 2026-12-23 (SIGNOFF OPEN), with the four transconductors simulated from the capacitance extraction of the drawn benga_ota and benga_bias, benga_vcm and benga_bank from their schematics.
+Every figure below comes from a `signoff run signoff/benga.toml` in the working tree on 2026-12-23, on the design as committed with the drawn cell (SIGNOFF OPEN); it was not yet repeated by `.ci/run` on a clean clone, with the four transconductors simulated from the capacitance extraction of the drawn benga_ota and benga_bias, benga_vcm and benga_bank from their schematics.
 signoff labels such rows 'met on the schematic', because those three cells have no layout.
 Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and MIM worst case) and ff_hot (ff, 1.26 V, 85 C, best case).
 
@@ -71,7 +71,7 @@ At tt, the schematic with its estimated wire loads (the CI run on a clean clone 
 The wiring of the drawn cell lowers the cutoff by 2% and the common-mode loop's margin by 10 degrees.
 The offset sigma rose from 3.70 to 4.52 mV; the current schematic, without wire loads and with the 1 um switches, still gives 3.70 mV (`signoff sim signoff/benga.toml offset --corner tt --schematic`), so the rise comes with the extraction, where each finger is a device of its own with its own mismatch; we have not found its cause.
 
-The drawn cell, from `signoff run signoff/benga_ota.toml` in the same CI run (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, benga_ota.area_um2 = 73022 (234 by 312 um) and benga_ota.wiring_fF = 4202 (all extracted wiring capacitance of the cell), and gm_linear 367.9 mVpp at tt on the extraction.
+The drawn cell, from a `signoff run signoff/benga_ota.toml` in the same working tree (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, benga_ota.area_um2 = 73022 (234 by 312 um) and benga_ota.wiring_fF = 4202 (all extracted wiring capacitance of the cell), and gm_linear 367.9 mVpp at tt on the extraction.
 
 The filter run printed these figures beside the rows, with no limit of their own (extracted transconductors):
 
