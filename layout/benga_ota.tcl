@@ -56,9 +56,8 @@ proc seglen {w l b nseg} {
     return [expr {round($ls*200)/200.0}]
 }
 
-# Child point (x, y) of an instance placed with orientation O at offset (ox, oy).
-proc at {o ox oy x y} {
-    if {$o eq "v"} {set y [expr {-$y}]}
+# Child point (x, y) of an instance placed at offset (ox, oy).
+proc at {ox oy x y} {
     return [list [expr {$x + $ox}] [expr {$y + $oy}]]
 }
 
@@ -91,28 +90,26 @@ proc place {x y spec} {
     load $g; save $g; load $top
     lassign [readcell $g] d bb
     lassign $bb bx1 by1 bx2 by2
-    set o 0
     set ox [expr {$x - $bx1}]; set oy [expr {$y - $by1}]
     box values 0 0 0 0
-    getcell $g $o child 0 0 parent $ox $oy
+    getcell $g child 0 0 parent $ox $oy
     identify $inst
     set ext($inst) [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
     if {$kind eq "R"} {
         # segments in series, joined by Metal2 at the bottom and top in turn, so
         # that both ends are at the top; the end segments are dummies tied to the ring
-        set last [expr {$part}]
-        for {set k 1} {$k < $last} {incr k} {
+        for {set k 1} {$k < $part} {incr k} {
             set e [expr {$k % 2 ? "R2" : "R1"}]
             lassign [dict get $d ${e}_$k] xa ya
             lassign [dict get $d ${e}_[expr {$k + 1}]] xb
-            paint_box metal2 {*}[at $o $ox $oy [expr {$xa - 49}] [expr {$ya - 37}]] {*}[at $o $ox $oy [expr {$xb + 49}] [expr {$ya + 37}]]
+            paint_box metal2 {*}[at $ox $oy [expr {$xa - 49}] [expr {$ya - 37}]] {*}[at $ox $oy [expr {$xb + 49}] [expr {$ya + 37}]]
         }
-        addpin $inst R1 m3 [at $o $ox $oy {*}[dict get $d R1_1]]
-        addpin $inst R2 m3 [at $o $ox $oy {*}[dict get $d R1_$last]]
+        addpin $inst R1 m3 [at $ox $oy {*}[dict get $d R1_1]]
+        addpin $inst R2 m3 [at $ox $oy {*}[dict get $d R1_$part]]
         foreach k [list 0 [expr {$part + 1}]] side [list $bx1 $bx2] {
             foreach e {R1 R2} {
                 lassign [dict get $d ${e}_$k] xa ya
-                paint_box metal1 {*}[at $o $ox $oy $xa [expr {$ya - 28}]] {*}[at $o $ox $oy $side [expr {$ya + 28}]]
+                paint_box metal1 {*}[at $ox $oy $xa [expr {$ya - 28}]] {*}[at $ox $oy $side [expr {$ya + 28}]]
             }
         }
     } else {
@@ -129,27 +126,27 @@ proc place {x y spec} {
             }
             for {set k 0} {$k < $nf} {incr k} {lappend gates [dict get $d G$k]}
         }
-        foreach {n p} $sd {addpin $inst $n m3 [at $o $ox $oy {*}$p]}
+        foreach {n p} $sd {addpin $inst $n m3 [at $ox $oy {*}$p]}
         if {$narrow} {
             foreach {n p} $sd side {-1 1} {
                 lassign $p sx sy
-                paint_box metal2 {*}[at $o $ox $oy $sx [expr {$sy - 50}]] {*}[at $o $ox $oy [expr {$sx + $side*120}] [expr {$sy + 50}]]
+                paint_box metal2 {*}[at $ox $oy $sx [expr {$sy - 50}]] {*}[at $ox $oy [expr {$sx + $side*120}] [expr {$sy + 50}]]
             }
-            paint_box metal1 {*}[at $o $ox $oy [expr {$bx1 - 50}] [expr {$by2 - 50}]] {*}[at $o $ox $oy [expr {$bx1 + 16}] [expr {$by2 + 16}]]
-            paint_box via1 {*}[at $o $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 40}]] {*}[at $o $ox $oy [expr {$bx1}] [expr {$by2}]]
-            paint_box metal2 {*}[at $o $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 50}]] {*}[at $o $ox $oy [expr {$bx1}] [expr {$by2}]]
-            addpin $inst B m2 [at $o $ox $oy [expr {$bx1 - 20}] [expr {$by2 - 20}]]
+            paint_box metal1 {*}[at $ox $oy [expr {$bx1 - 50}] [expr {$by2 - 50}]] {*}[at $ox $oy [expr {$bx1 + 16}] [expr {$by2 + 16}]]
+            paint_box via1 {*}[at $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 40}]] {*}[at $ox $oy [expr {$bx1}] [expr {$by2}]]
+            paint_box metal2 {*}[at $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 50}]] {*}[at $ox $oy [expr {$bx1}] [expr {$by2}]]
+            addpin $inst B m2 [at $ox $oy [expr {$bx1 - 20}] [expr {$by2 - 20}]]
         }
         foreach p $gates {
-            addpin $inst G m2 [at $o $ox $oy {*}$p]
+            addpin $inst G m2 [at $ox $oy {*}$p]
             # a short gate's unused bottom contact is below the Metal2 area (M2.d): lengthen it
             if {$l < 0.5} {
                 lassign $p gx gy
-                paint_box metal2 {*}[at $o $ox $oy [expr {$gx - 20}] [expr {-$gy + 20}]] {*}[at $o $ox $oy [expr {$gx + 20}] [expr {-$gy - 160}]]
+                paint_box metal2 {*}[at $ox $oy [expr {$gx - 20}] [expr {-$gy + 20}]] {*}[at $ox $oy [expr {$gx + 20}] [expr {-$gy - 160}]]
             }
         }
     }
-    if {$kind eq "R" || !$narrow} {addpin $inst B m2 [at $o $ox $oy $bx1 [expr {($by1 + $by2)/2}]]}
+    if {$kind eq "R" || !$narrow} {addpin $inst B m2 [at $ox $oy $bx1 [expr {($by1 + $by2)/2}]]}
     return [lindex $ext($inst) 2]
 }
 
