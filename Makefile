@@ -1,9 +1,9 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all demo test plots crossings layout clean
+.PHONY: all demo test plots crossings layout flow sweeps clean
 
-all: xschem layout build/ctrl/benga_ctrl.spice
+all: xschem layout build/ctrl/benga_ctrl.spice build/model/benga_ota.osdi
 
 include xschem/xschem.mk
 include flow/ctrl.mk
@@ -24,6 +24,16 @@ build/layout/benga_ota.gds: layout/benga_ota.tcl layout/extblock.py
 	@test -s $(@D)/benga_ota_magic.gds || { echo "Magic wrote no GDS"; exit 1; }
 	$(PYTHON) layout/extblock.py $(@D)/benga_ota_magic.gds $@
 
+# MODEL
+build/model/benga_ota.osdi: model/benga_ota.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# CONTROL LOGIC FLOW
+# The flow bench of signoff/benga.toml runs the same script in its own folder.
+flow:
+	$(PYTHON) -m benga.flow --run build/flow
+
 # MAIN JOB AT TYPICAL
 demo: all
 	signoff sim signoff/benga.toml ac --corner tt
@@ -36,14 +46,22 @@ test: all
 	signoff run signoff/benga_ota.toml
 
 # DATASHEET PLOTS
-# Regenerates doc/img from typical-corner runs of the ac, gm and thd benches,
-# and the picture of the drawn benga_ota from its GDS.
+# Regenerates doc/img from runs of the ac and gm benches at every corner, the
+# noise and startup benches at tt, the model sweeps' doc/sweeps.csv, and the
+# GDS of the drawn benga_ota.
 plots: all
-	signoff sim signoff/benga.toml ac --corner tt
-	signoff sim signoff/benga.toml gm --corner tt
-	signoff sim signoff/benga.toml thd --corner tt --samples 0
+	signoff sim signoff/benga.toml ac --out build/plots/ac
+	signoff sim signoff/benga.toml gm --samples 0 --out build/plots/gm
+	signoff sim signoff/benga.toml noise --corner tt --out build/plots/noise
+	signoff sim signoff/benga.toml startup --corner tt --out build/plots/startup
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_png.py build/layout/benga_ota.gds doc/img/layout.png
+
+# MODEL SWEEPS
+# THD against amplitude and frequency on the model filter at each corner,
+# written to doc/sweeps.rst and doc/sweeps.csv.
+sweeps: all
+	$(PYTHON) -m benga.sweeps --jobs 4
 
 # CROSSING RUNS
 crossings: all

@@ -19,5 +19,11 @@ Tries
 - A wider common-mode sense: the differential-difference pairs MC1 to MC4 moved from weak to strong inversion (1.25 um by 4 um). The compression stayed at 0.96% and the idle common mode fell to 66 mV below vcm, since the loop gain dropped. Not kept.
 - More fold-node room: every resistor on the sink bias at half its value, so the sinks drop 25 mV instead of 50 mV. The compression fell to 0.30%, but the idle common mode rose to 31 mV above vcm at ss_cold. With the loads re-centred so that ss_cold held its THD (-48.7 dB, 17 mV above vcm), the compression came back to 0.79%, and the filter's noise rose from 275 to 283 uVrms at tt. Not kept.
 
-The three cases stay open and are listed in signoff/pending.
+- A third try moved the NMOS cascodes, in two ways (scratch runs of ``signoff sim signoff/benga.toml dc_transfer --schematic`` on 2026-12-23, with the change in a scratch copy).
+  MK1 and MK2 at four times their width (40 um, eight fingers) lower their saturation voltage, but the compression at ff_hot with 1.14 V rose to 1.80% and the idle common mode fell to 50 mV below vcm.
+  The ncas diode on two unit resistors instead of three lowers the cascode gates and gives MK1 more room, and the compression there fell to 0.04%.
+  The same change moved the idle common mode to 40 mV above vcm at ss_cold, where the compression rose to 2.28% and THD at full scale to -41.7 dB, 1.7 dB from the binding limit. Not kept.
+
+After three recorded tries the case stays open in signoff/pending with its best figure, 0.96% with the extracted transconductors (``signoff sim signoff/benga.toml dc_transfer --corner ff_hot --at vdd=1.14``, scratch run on 2026-12-23) and 0.97% on the schematic.
+Each try trades hot, low supply against ss_cold, because the fold stack and the output common mode share one bias across both corners.
 A common-mode loop with more static gain at node A, or an output common mode a little above 0.375 vdd, would move it, and both change the architecture.

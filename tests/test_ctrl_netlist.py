@@ -60,8 +60,9 @@ def netlist():
 
 
 def test_subckt_ports(netlist):
-    subckt_lines = [line for line in netlist.splitlines() if line.lower().startswith(".subckt")]
-    assert subckt_lines == [SUBCKT_LINE]
+    # Yosys writes the keyword as .SUBCKT, which SPICE reads without regard to case.
+    subckt_lines = [line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt")]
+    assert [[fields[0].lower(), *fields[1:]] for fields in subckt_lines] == [SUBCKT_LINE.split()]
 
 
 def test_truth_table(netlist, tmp_path):

@@ -307,7 +307,6 @@ T {Light degeneration keeps M14A and
 M14B saturated at the peak adaptive
 current. Sixteen times the unit
 area for matching.} 2960 -380 0 0 0.22 0.22 {}
-T {ESTIMATED WIRE LOADS} -680 -90 0 0 0.4 0.4 {}
 N -700 -720 -640 -720 {lab=vdd}
 N -700 -680 -640 -680 {lab=vss}
 N -700 -640 -640 -640 {lab=inp}

@@ -456,7 +456,7 @@ C {lab_wire.sym} 50 -770 0 1 {name=l3 sig_type=std_logic lab=vcn}
 T {~0.55 V at tt} 8 -762 0 0 0.18 0.18 {}
 T {header for the cascode bias} -130 -1146 0 1 0.2 0.2 {}
 T {copy of MP1} -130 -866 0 1 0.2 0.2 {}
-T {narrow diode, mirrors sit near 0.27 V} -130 -626 0 1 0.2 0.2 {}
+T {narrow diode, mirrors sit near 0.29 V} -130 -626 0 1 0.2 0.2 {}
 N 520 -1240 520 -1170 {lab=vdd}
 N 520 -1110 520 -890 {lab=s1}
 C {lab_wire.sym} 520 -1000 0 0 {name=l4 sig_type=std_logic lab=s1}

@@ -439,7 +439,6 @@ T {ADAPTIVE BIAS AND CMFB} 1490 -80 0 0 0.4 0.4 {}
 T {follower loops closed here} 1860 25 0 0 0.25 0.25 {}
 T {adaptive tail bias} 1610 270 0 0 0.25 0.25 {}
 T {common-mode feedback} 2310 230 0 0 0.25 0.25 {}
-T {ESTIMATED WIRE LOADS} -40 -170 0 0 0.4 0.4 {}
 N -600 -800 -540 -800 {lab=vdd}
 N -600 -760 -540 -760 {lab=vss}
 N -600 -720 -540 -720 {lab=inp}
