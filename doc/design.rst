@@ -20,6 +20,7 @@ Operating-point figures come from one ngspice .op on the schematic netlists at t
 Its deck held the circuit of the ac bench, two whole filters with their inputs at vcm through 1 kOhm and 0.2 pF on each output, one filter in each range, with the spice options of signoff/benga.toml and an ``op`` in place of the ac analysis.
 The same deck held one rppd of each size in the design with 0.1 V across it, and the resistances below are read from those.
 The command was ``PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b op.sp``, run in a scratch folder that held the kit's .spiceinit beside the deck.
+That deck was written for this page and is not kept in the repository.
 Saturation margins are the drain-source voltage less the PSP model's vdss.
 MIM capacitances follow from the kit's typical cap_cmim model, 1.5 fF/um2 of area and 40 aF/um of edge.
 Figures from other runs name their run.
@@ -296,7 +297,7 @@ With the source 25 mV above vcm and 100 mV of signal on each side, OTA1's gate r
 The pair then needs up to 0.43 V of source-gate voltage, and the tail is left with 0.155 V, as the schematic notes beside the tails.
 That is why the tails are two units in moderate inversion with no degeneration, where at tt they keep 0.394 V against a vdss of 0.142 V.
 The followers keep 566.6 mV of margin at ss_cold on the schematic (design review), and the level-shift sink M7A stays saturated at the input peak because it sits on its own undegenerated diode.
-With mismatch, at slow transistors, best-case passives, 1.14 V and -20 C with the source 25 mV high, one of ten samples keeps 299.7 mVpp of flat Gm, and that case is on the pending list of signoff.
+With mismatch, at slow transistors, best-case passives, 1.14 V and -20 C with the source 25 mV high, one of ten samples keeps 299.7 mVpp of flat Gm on the schematic and 291.9 mVpp extracted, and that case stays open after three tries (`Flat Gm range with mismatch at slow, cold supply <failure_slow_cold_range.rst>`__).
 The class-A output branch is sized to keep current at the ss_cold peak, and THD there is -58.8 dB on the schematic (design review) and -59.0 dB with the drawn transconductor (README).
 
 The output side is tightest at hot, low supply instead, where the output swings down to about 0.33 V and the NMOS saturation voltages grow.

@@ -45,7 +45,7 @@ Figures come from the signoff run that ``.ci/run`` made on a clean clone on 2026
    * - No DRC or LVS for the drawn transconductor
      - high
      - A second configuration of kind analog for the drawn cell, signoff/benga_ota.toml, which includes its own locked limits file
-     - signoff/benga_ota.toml runs gm_linear on the schematic while the cell has no layout; the layout, its row and the layout fault are listed in signoff/pending
+     - signoff/benga_ota.toml: zero DRC errors, an LVS match and gm_linear of 367.9 mVpp on the extraction, with the layout fault pair_drain_cut caught (CI run of 8767d0e)
    * - Power measured with no signal
      - low
      - Power is the mean supply power over the full-scale THD run; idle power is printed beside it
@@ -131,7 +131,7 @@ The fixes changed the transconductor, and a reader who had no part in them then 
    * - A DC full-scale input compressed the DC gain by 0.87% at ff_hot with 1.14 V
      - low
      - A dc_transfer bench now prints the compression and the output common mode. A wider common-mode sense and a larger fold-node margin were tried and not kept (doc/failure_fold_headroom.rst)
-     - open: 0.97% at ff_hot with 1.14 V against the 0.5% aim, and two more hot, low-supply crossings above 0.5% (doc/crossings.rst), listed in signoff/pending; 0.01% at tt, 0.35% at ss_cold and 0.13% at ff_hot
+     - open after three recorded tries: 0.97% at ff_hot with 1.14 V against the 0.5% aim (0.96% extracted), and two more hot, low-supply crossings above 0.5% (doc/crossings.rst), listed in signoff/pending; 0.01% at tt, 0.35% at ss_cold and 0.13% at ff_hot
 
 Review of the reworked transconductor
 -------------------------------------
@@ -149,7 +149,7 @@ A reader who had no part in the changes above worked cases through them with scr
    * - The level shift's sink M7A left saturation at large input at slow, cold points (-42 mV of margin at vid = +0.2 V with slow transistors, best-case passives, 1.14 V, -20 C and the source 25 mV high), and three of ten mismatch samples there fell under 300 mVpp of flat Gm
      - medium
      - M7A/B lost their degeneration and sit on their own undegenerated diode MN7, fed one unit by MP7, which gives the sink about 50 mV more room; the level-shift diode was then narrowed from 5 um to 3 um
-     - doc/crossings.rst (gm at that point and with the source moved); in a scratch 10-sample run at that point the lowest flat range is 299.7 mVpp, listed in signoff/pending as a miss
+     - doc/crossings.rst (gm at that point and with the source moved); in a scratch 10-sample run at that point the lowest flat range is 299.7 mVpp (291.9 mVpp extracted), open after three recorded tries (Flat Gm range with mismatch at slow, cold supply) and listed in signoff/pending
    * - follower_saturation missed at fast transistors, worst-case passives, 1.26 V and 85 C with the source 25 mV low (7.5 mV)
      - medium
      - The narrower level-shift diode above; the same point now keeps 31.4 mV (scratch gm run)

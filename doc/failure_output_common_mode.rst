@@ -16,6 +16,6 @@ Fix
 ---
 
 The unit resistors were halved, so the sinks drop about 50 mV, and the ncas diode sits on three of them, which puts the fold node near 0.195 V at 27 C and 0.23 V at 85 C.
-The load replica is 0.83 um wide against the loads' 0.84 um fingers, which balances the branch with the share on.
+The load replica was then 0.83 um wide against the loads' 0.84 um fingers, which balances the branch with the share on. After the loads were degenerated and every current scaled by 1.25, the same balance is a 6.2 um replica against 6.25 um fingers.
 The idle output common mode is now within 2 mV of vcm at tt and within 31 mV at the crossings, and THD is -51.3 dB at 1.14 V and 85 C (doc/crossings.rst).
 Sink noise rose, and the filter's input-referred noise went from 203 to 212 uVrms at tt.

@@ -10,7 +10,7 @@ leaves out of its GDS. Neither GDS nor extraction is committed.
 doc/img/layout.png is drawn from the GDS by doc/layout_png.py.
 
 Figures below come from `signoff run signoff/benga_ota.toml` on the drawn cell
-in the working tree on 2026-12-23 (the run that the README names), unless a line names another run.
+in the working tree on 2026-12-23, unless a line names another run.
 
 Plan
 ----

@@ -1,11 +1,16 @@
 # Benga
 
 Benga is an anti-alias filter IP for microcontrollers on IHP SG13G2 at 1.2 V.
-It is a fully differential second-order Gm-C Butterworth low-pass with 0 dB gain, whose cutoff is 450 kHz or 112.5 kHz by a static range pin, so that the MCU's ADC can run at either of two sample rates.
-Each transconductor is a degenerated PMOS pair in weak inversion, linearised by class-AB adaptive biasing: a flipped-voltage-follower block raises the tail current only as the pair starts to lose gain.
+It is a fully differential second-order Gm-C Butterworth low-pass with 0 dB gain.
+A static range pin sets its cutoff to 450 kHz or 112.5 kHz, so that the MCU's ADC can run at either of two sample rates.
+Each transconductor is a degenerated PMOS pair in weak inversion, linearised by class-AB adaptive biasing.
+A flipped-voltage-follower block raises the tail current only as the pair starts to lose gain.
+
 The whole circuit is transistors, closed over the CI corners and mismatch on its schematics and run at every crossing between them.
-One transconductor, benga_ota with its adaptive bias and common-mode loop, is drawn by a Magic script, checked and extracted, and its extraction stands for all four transconductors in every bench (doc/layout.rst); the other cells are simulated from their schematics with estimated wire loads.
-The cases still open are listed in signoff/pending.
+One transconductor, benga_ota with its adaptive bias and common-mode loop, is drawn by a Magic script, checked and extracted.
+Its extraction stands for all four transconductors in every bench, and the other cells are simulated from their schematics with estimated wire loads.
+A Verilog-A model of benga_ota, fitted at each corner, runs the records that are too long for CI.
+The control logic has a self-checking bench and goes through the stock OpenROAD flow.
 
 ```
  inp/inn ─► OTA1 ─┬─ node A ──► OTA3 ──► node B ─┬─► outp/outn
@@ -17,14 +22,17 @@ The cases still open are listed in signoff/pending.
 ```
 
 We scaled Gm, both integrating capacitors, both banks and every transconductor current by 1.25 over the first circuit, to bring the input-referred noise under its limit with margin.
-Gm is therefore 7.05 uS at tt and the geometric mean of the node capacitances about 2.6 pF, where the specification names about 5.7 uS and 2 pF.
-This is a deviation that the design review records with its reason.
+Gm is therefore 7.06 uS at tt and the geometric mean of the node capacitances about 2.6 pF, where the specification names about 5.7 uS and 2 pF.
+The design review records this deviation with its reason.
 
 ## Results
 
-Every figure below comes from a `signoff run signoff/benga.toml` in the working tree on 2026-12-23, on the design as committed with the drawn cell (SIGNOFF OPEN); it was not yet repeated by `.ci/run` on a clean clone, with the four transconductors simulated from the capacitance extraction of the drawn benga_ota and benga_bias, benga_vcm and benga_bank from their schematics.
+Every figure below comes from the `.ci/run` on a clean clone of commit 8767d0e, with an empty HOME, on 2026-12-23.
+It took 10.6 minutes, and both `signoff run signoff/benga.toml` and `signoff run signoff/benga_ota.toml` ended SIGNOFF PASS, with all five planted faults caught.
+The four transconductors are the capacitance extraction of the drawn benga_ota, and benga_bias, benga_vcm and benga_bank are schematics.
 signoff labels such rows 'met on the schematic', because those three cells have no layout.
-Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and MIM worst case) and ff_hot (ff, 1.26 V, 85 C, best case).
+Model rows come from the Verilog-A model, and the logic rows from Icarus and OpenROAD.
+Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst case) and ff_hot (ff, 1.26 V, 85 C, best case).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -38,18 +46,22 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and MIM wors
 | adabias_pm, weakest follower loop, inputs up to +-200 mV (deg) | at least 45 | 80.6 | 81.3 | 79.9 | met |
 | startup, supply ramp or enable to settled (us) | at most 50 | 13.7 | 14.8 | 14.7 | met |
 | function_tt and function, rejection at 4 f0 (dB) | at least 18 | 25.5 | 28.6 | 22.2 | met |
+| model_f0, model filter against transistor filter (%) | -3 to 3 | -0.07 | -0.03 | -0.17 | met |
+| ctrl_bench, failed checks of the logic bench | 0 | 0 | | | met |
+| ctrl_slack, worst slack at slow and fast with 5% derate (ns) | at least 0 | 0.261 | | | met |
+| ctrl_routed, routing and DRC violations | 0 | 0 | | | met |
 | thd_high_typ, stretch (dB) | at most -50 | -77.4 | | | met |
 | offset, stretch, sigma of 30 samples (mV) | at most 3 | 4.52 | | | **unmet** (stretch, gates nothing) after three recorded attempts |
 | thd_mismatch, project row, worst of 10 samples (dB) | at most -40 | -61.9 | -48.5 | -61.6 | met |
 | gm_linear_corners, project row (mVpp) | at least 300 | 367.9 | 330.0 | 391.2 | met |
 | gm_linear_mismatch, project row, worst of 10 samples at tt (mVpp) | at least 300 | 333.4 | | | met |
 | follower_saturation, project row, M8A/B margin at idle (mV) | at least 25 | 348.1 | 566.1 | 91.8 | met |
-| model_f0, Verilog-A model against transistors (%) | -3 to 3 | | | | **pending**: the model is not built |
-| ctrl_bench, ctrl_slack, ctrl_routed | 0 failures, slack at least 0, 0 violations | | | | **pending**: the logic bench and flow are not built |
+| model_f0_high, project row, the model's own cutoff (kHz) | 337.5 to 562.5 | 426.9 | 358.6 | 510.1 | met |
 
-The adaptive-bias loop (adabias_pm) is opened in a second benga_adabias that the bench draws from its schematic beside the extracted transconductor, whose tail and fold voltages it follows.
+The drawn cell, from `signoff run signoff/benga_ota.toml` in the same run, has zero DRC errors in the kit's KLayout deck and an LVS match.
+Its area is benga_ota.area_um2 = 73022 (234 by 312 um), its extracted wiring benga_ota.wiring_fF = 4202, and gm_linear on the extraction is 367.9 mVpp at tt.
 
-At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (this run) give:
+At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (the run above) give:
 
 | row | schematic | extracted |
 |---|---|---|
@@ -69,24 +81,30 @@ At tt, the schematic with its estimated wire loads (the CI run on a clean clone 
 | follower_saturation (mV) | 348.7 | 348.1 |
 
 The wiring of the drawn cell lowers the cutoff by 2% and the common-mode loop's margin by 10 degrees.
-The offset sigma rose from 3.70 to 4.52 mV; the current schematic, without wire loads and with the 1 um switches, still gives 3.70 mV (`signoff sim signoff/benga.toml offset --corner tt --schematic`), so the rise comes with the extraction, where each finger is a device of its own with its own mismatch; we have not found its cause.
+The offset sigma rose from 3.70 to 4.52 mV.
+The current schematic, without wire loads and with the 1 um switches, still gives 3.70 mV (`signoff sim signoff/benga.toml offset --corner tt --schematic`), so the rise comes with the extraction, where each finger is a device of its own with its own mismatch.
+We have not found its cause.
 
-The drawn cell, from a `signoff run signoff/benga_ota.toml` in the same working tree (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, benga_ota.area_um2 = 73022 (234 by 312 um) and benga_ota.wiring_fF = 4202 (all extracted wiring capacitance of the cell), and gm_linear 367.9 mVpp at tt on the extraction.
+signoff notes that the thd bench found its operating point only by ngspice's transient fallback in four of the ten ss_cold mismatch samples (samples 2, 4, 6 and 7).
+The same four samples do so on the commit before the model and the logic came in (a `signoff sim signoff/benga.toml thd --corner ss_cold` of 9677b46 on 2026-12-23, with the same THD figures).
+Their THD is taken over the last two periods, from 120 to 320 us of the transient.
 
-The filter run printed these figures beside the rows, with no limit of their own (extracted transconductors):
+The datasheet (doc/datasheet.rst) gives every row with its source, the figures printed beside the rows, the curves, the model's parameters and the application notes.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| idle supply power (uW) | 89.9 | 63.7 | 126.0 |
-| supply current with en low (uA) | 0.08 | 0.05 | 0.95 |
-| output level with en low (V) | 1.20 | 1.14 | 1.26 |
-| output common mode minus vcm, idle (mV) | 0.4 | 8.7 | -22.2 |
-| output common mode minus vcm, full scale (mV) | 1.0 | 24.3 | -34.2 |
+## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it.
-Three items there are figures of our own rather than rows: the offset stretch row, the DC gain compression at hot, low supply (up to 0.97% against a 0.5% aim on the schematic, doc/failure_fold_headroom.rst), and one mismatch sample at a slow, cold crossing that keeps 299.7 mVpp of flat Gm on the schematic.
-Runs between the CI corners are recorded in doc/crossings.rst, which `make crossings` writes; the recorded runs were made on the schematic before the cell was drawn, and were not repeated on the extraction.
-The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and each design failure met on the way has its own note in doc/.
+It holds three items, each still missed after three recorded attempts, and none of them gates a binding row:
+
+| item | best figure | aim |
+|---|---|---|
+| offset stretch row, sigma of 30 samples | 4.52 mV extracted, 3.70 mV on the schematic | at most 3 mV |
+| DC gain compression at ff_hot with 1.14 V | 0.96% extracted, 0.97% on the schematic | at most 0.5%, our own aim |
+| flat Gm range with mismatch at slow transistors, best-case passives, 1.14 V, -20 C, source 25 mV high | 291.9 mVpp extracted, 299.7 mVpp on the schematic, in one of ten samples | at least 300 mVpp |
+
+Each has a failure note in doc/ with its tries.
+Runs between the CI corners are recorded in doc/crossings.rst, which `make crossings` writes.
+The recorded runs were made on the schematic before the cell was drawn, and were not repeated on the extraction.
 
 ## Ports
 
@@ -100,25 +118,30 @@ The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and
 | range_lo | input | 1 selects 112.5 kHz, 0 selects 450 kHz, static |
 | rst_n | input | 0 forces power-down whatever en and range_lo are |
 
-The outputs are integrator nodes and must not see a switched-capacitor load; an ADC with a bare sampling capacitor needs a driver.
+The outputs are integrator nodes and must not see a switched-capacitor load. An ADC with a bare sampling capacitor needs a driver.
 
 ## Use
 
 ```
-make          # netlists the xschem cells, draws benga_ota and synthesises benga_ctrl into build/
-make layout   # draws benga_ota with Magic into build/layout (GDS, with EXTBlock added)
-make test     # pytest, then signoff run on signoff/benga.toml and signoff/benga_ota.toml
-make demo     # ac, thd and noise of the whole filter at the typical corner, with their figures
-make plots    # regenerates the datasheet curves and the layout picture in doc/img
+make            # netlists the xschem cells, draws benga_ota, synthesises benga_ctrl and compiles the model
+make layout     # draws benga_ota with Magic into build/layout (GDS, with EXTBlock added)
+make test       # pytest, then signoff run on signoff/benga.toml and signoff/benga_ota.toml
+make demo       # ac, thd and noise of the whole filter at the typical corner, with their figures
+make plots      # regenerates the datasheet curves and the layout picture in doc/img
+make sweeps     # THD against amplitude and frequency on the model, written to doc/sweeps.rst
+make flow       # places and routes benga_ctrl with the stock OpenROAD flow into build/flow
 make crossings  # runs each block's shortest bench at the crossings and writes doc/crossings.rst
 ```
 
-`make test` is the test command; CI (`.ci/run`) installs what it needs and calls it.
+`make test` is the test command. CI (`.ci/run`) installs what it needs and calls it.
 
 ## Tools
 
-- signoff, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, Magic 8.3 with the kit's Magic technology, and Yosys with read_slang built in.
+- signoff, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xschem, and Magic 8.3 with the kit's Magic technology.
+- OpenVAF, which compiles model/benga_ota.va for ngspice.
+- Yosys with read_slang built in, which also writes the SPICE netlist of benga_ctrl in the kit's pin order, and Icarus Verilog for the logic bench.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with its ihp-sg13g2 platform, and OpenROAD for the corner timing.
 - Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (requirements.txt).
 - signoff runs the kit's KLayout DRC deck and Magic with netgen for LVS and extraction itself.
 
@@ -129,10 +152,12 @@ make crossings  # runs each block's shortest bench at the crossings and writes d
 | xschem/ | leaf schematics and symbols: benga_ota (with benga_adabias and benga_cmfb), benga_bias, benga_vcm, benga_bank |
 | layout/ | benga_ota.tcl, the Magic script that draws benga_ota, and extblock.py, which adds EXTBlock to its GDS |
 | spice/ | benga_biquad.spice and the top level benga.spice |
-| rtl/, flow/ | benga_ctrl and its synthesis to kit standard cells |
-| benches/ | one ngspice deck per bench |
-| benga/ | Python measurements run as post steps |
-| tests/ | pytest for the measurements and the logic netlist, planted faults in tests/faults/ |
+| model/ | benga_ota.va, the Verilog-A model, and benga_ota.spice, which puts it in place of the cell |
+| rtl/, tb/ | benga_ctrl and its self-checking bench |
+| flow/ | the Yosys script of benga_ctrl, and the OpenROAD flow configuration, constraints and corner timing |
+| benches/ | one ngspice deck per bench, and the model's characterisation, filter and THD decks |
+| benga/ | Python measurements run as post steps and the model, logic, flow and sweep commands |
+| tests/ | pytest for the measurements, the logic netlist and bench, the flow reports and the model fits, and planted faults in tests/faults/ |
 | signoff/ | benga.toml and benga_ota.toml, the locked limits files they include, pending |
 | crossings/ | the configuration of the crossing corners, outside signoff/ so that CI does not hold rows there |
-| doc/ | datasheet, design review, the drawn cell (layout.rst), failure notes |
+| doc/ | datasheet, circuit description (design.rst), design review, the drawn cell (layout.rst), model sweeps, failure notes |
