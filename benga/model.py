@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 from benga import MeasureError
 from benga.ac import cutoff_hz
 from benga.cli import run
-from benga.waves import increasing, real
+from benga.waves import frequency_scale, increasing, real
 from benga.wrdata import read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,14 +107,18 @@ def line(x, y, what):
     return float(slope), float(intercept)
 
 
+def at_frequency(freq, values, at_hz, what):
+    """values interpolated on a log frequency scale at at_hz, inside the sweep."""
+    freq = frequency_scale(real(freq, "frequency"))
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"{what}: {at_hz:g} Hz is outside the sweep")
+    return float(np.interp(math.log10(at_hz), np.log10(freq), values))
+
+
 def capacitance(freq, current, at_hz, what):
     """Capacitance to ground of each side, from the half-difference current
     that a pair of pins sources into a 1 V differential drive."""
-    freq = increasing(real(freq, "frequency"), "frequency")
-    if not freq[0] <= at_hz <= freq[-1]:
-        raise MeasureError(f"{what}: {at_hz:g} Hz is outside the sweep")
-    log_freq = np.log10(freq)
-    imaginary = np.interp(math.log10(at_hz), log_freq, np.imag(current))
+    imaginary = at_frequency(freq, np.imag(current), at_hz, what)
     value = -2 * imaginary / (2 * math.pi * at_hz)
     if value <= 0:
         raise MeasureError(f"{what} capacitance is {value:g} F, expected positive")
@@ -123,10 +127,7 @@ def capacitance(freq, current, at_hz, what):
 
 def excess_delay(freq, gain, at_hz):
     """Time constant of a first-order lag with the phase of Gm at one frequency."""
-    freq = increasing(real(freq, "frequency"), "frequency")
-    if not freq[0] <= at_hz <= freq[-1]:
-        raise MeasureError(f"Gm: {at_hz:g} Hz is outside the sweep")
-    phase = np.interp(math.log10(at_hz), np.log10(freq), np.unwrap(np.angle(gain)))
+    phase = at_frequency(freq, np.unwrap(np.angle(gain)), at_hz, "Gm")
     if not -math.pi / 4 < phase <= 0:
         raise MeasureError(f"Gm has a phase of {math.degrees(phase):.3g} deg at {at_hz:g} Hz, "
                            "expected a small lag")

@@ -68,7 +68,7 @@ def plan():
 
 # CHARACTERISATION
 # signoff runs the model bench at each corner; its model filter folder holds
-# the corner header and the cells with the fitted parameters.
+# the corner header and the cells with the fitted parameters, read once here.
 
 def characterise(corner):
     out = RUNS / "characterisation" / corner
@@ -79,17 +79,18 @@ def characterise(corner):
         raise MeasureError(f"{' '.join(command)} gave no model figures:\n{result.stdout}{result.stderr}")
     figures = dict(item.split("=") for item in found.group(1).split(", "))
     folder = out / "spec" / "model" / corner / "model"
+    files = {}
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
             raise MeasureError(f"the model run left no {folder / name}")
-    return folder, {name: float(value) for name, value in figures.items()}
+        files[name] = (folder / name).read_text()
+    return files, {name: float(value) for name, value in figures.items()}
 
 
 # DISTORTION
 
-def run_point(point, model_folder, pdk):
-    files = {name: (model_folder / name).read_text() for name in ("header.spice", "cells.spice")}
-    files["stimulus.spice"] = point.stimulus()
+def run_point(point, model_files, pdk):
+    files = dict(model_files, **{"stimulus.spice": point.stimulus()})
     folder = RUNS / point.name
     simulate(DECK, folder, files, pdk, ["thd.dat"])
     time_s, vectors = read(folder / "thd.dat", ["vout"])
