@@ -25,6 +25,7 @@ Sources of the figures
 ----------------------
 
 Every figure of a row below comes from the ``.ci/run`` on a clean clone of commit 8767d0e on 2026-12-23, which ended SIGNOFF PASS for both configurations in 10.6 minutes.
+A second ``.ci/run`` on a clean clone of 70f7c64, after a refactor of the model bench, printed the same figures for every row in 9.5 minutes.
 In that run the four transconductors are the capacitance extraction of the drawn benga_ota, and benga_bias, benga_vcm and benga_bank are simulated from their schematics with estimated wire loads.
 signoff labels such rows "met on the schematic", because those three cells have no layout.
 The control logic is the Yosys netlist of kit standard cells in every analog bench.

@@ -29,6 +29,7 @@ The design review records this deviation with its reason.
 
 Every figure below comes from the `.ci/run` on a clean clone of commit 8767d0e, with an empty HOME, on 2026-12-23.
 It took 10.6 minutes, and both `signoff run signoff/benga.toml` and `signoff run signoff/benga_ota.toml` ended SIGNOFF PASS, with all five planted faults caught.
+A second `.ci/run` on a clean clone of 70f7c64, after a refactor of the model bench, printed the same figures for every row in 9.5 minutes.
 The four transconductors are the capacitance extraction of the drawn benga_ota, and benga_bias, benga_vcm and benga_bank are schematics.
 signoff labels such rows 'met on the schematic', because those three cells have no layout.
 Model rows come from the Verilog-A model, and the logic rows from Icarus and OpenROAD.
