@@ -231,31 +231,31 @@ spiceprefix=X
 C {lab_pin.sym} 2420 -620 0 0 {name=l36 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2780 -620 0 1 {name=l37 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -360 0 1 {name=M14A
-l=16u
-w=7.5u
+l=8u
+w=30u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -360 0 1 {name=M13
-l=16u
-w=7.5u
+l=8u
+w=30u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -360 0 0 {name=M14B
-l=16u
-w=7.5u
+l=8u
+w=30u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2360 -240 0 0 {name=R14A
-w=1.25u
+w=2.5u
 l=24u
 model=rppd
 body=vss
@@ -265,7 +265,7 @@ m=1
 }
 C {lab_wire.sym} 2360 -300 0 1 {name=l38 sig_type=std_logic lab=rsa}
 C {sg13g2_pr/rppd.sym} 2600 -240 0 0 {name=R13
-w=1.25u
+w=2.5u
 l=24u
 model=rppd
 body=vss
@@ -275,7 +275,7 @@ m=1
 }
 C {lab_wire.sym} 2600 -300 0 1 {name=l39 sig_type=std_logic lab=rd}
 C {sg13g2_pr/rppd.sym} 2860 -240 0 1 {name=R14B
-w=1.25u
+w=2.5u
 l=24u
 model=rppd
 body=vss
@@ -303,10 +303,10 @@ T {COPIES} 1380 -820 0 0 0.4 0.4 {}
 T {tail copies, half of M10} 1440 -780 0 0 0.25 0.25 {}
 T {fold-sink copy} 2440 -780 0 0 0.25 0.25 {}
 T {sink copies} 2960 -420 0 0 0.25 0.25 {}
-T {Light degeneration keeps M14A and
-M14B saturated at the peak adaptive
-current. Sixteen times the unit
-area for matching.} 2960 -380 0 0 0.22 0.22 {}
+T {30/8 in weak inversion on 2.5 um
+wide resistors (18 mV at idle), so
+M14A and M14B stay saturated as the
+adaptive current rises at the peak.} 2960 -380 0 0 0.22 0.22 {}
 N -700 -720 -640 -720 {lab=vdd}
 N -700 -680 -640 -680 {lab=vss}
 N -700 -640 -640 -640 {lab=inp}

@@ -54,7 +54,7 @@ spiceprefix=X
 C {lab_pin.sym} -60 -620 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -560 0 1 {name=MNB
 l=4u
-w=1.875u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,7 +73,7 @@ C {lab_wire.sym} 120 -500 0 1 {name=l12 sig_type=std_logic lab=rnb}
 C {lab_wire.sym} 120 -660 0 0 {name=l13 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -560 0 0 {name=MNP
 l=4u
-w=1.875u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -103,13 +103,13 @@ l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=15
+b=23
 m=1
 }
 C {lab_pin.sym} 520 -720 0 1 {name=l15 sig_type=std_logic lab=pl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -560 0 0 {name=MNQ
 l=4u
-w=1.875u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -167,7 +167,7 @@ l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=23
+b=18
 m=1
 }
 C {lab_wire.sym} 1020 -500 0 1 {name=l20 sig_type=std_logic lab=rnc}
@@ -182,12 +182,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -840 0 0 {name=RL1
-w=1.22u
+w=1.25u
 l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=7
+b=11
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -600 0 0 {name=MQ1
@@ -200,22 +200,22 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -500 0 0 {name=MK1
 l=1u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -340 0 0 {name=MS1
 l=4u
-w=11.25u
-ng=6
+w=15u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -220 0 1 {name=RS1
-w=3.75u
+w=2.45u
 l=25u
 model=rppd
 body=vss
@@ -225,7 +225,7 @@ m=1
 }
 C {lab_wire.sym} 1340 -280 0 0 {name=l23 sig_type=std_logic lab=rs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -340 0 1 {name=MF1
-l=2u
+l=1u
 w=0.94u
 ng=1
 m=1
@@ -259,12 +259,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -840 0 0 {name=RL2
-w=1.22u
+w=1.25u
 l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=7
+b=11
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -600 0 1 {name=MQ2
@@ -277,22 +277,22 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -500 0 1 {name=MK2
 l=1u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -340 0 1 {name=MS2
 l=4u
-w=11.25u
-ng=6
+w=15u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -220 0 0 {name=RS2
-w=3.75u
+w=2.45u
 l=25u
 model=rppd
 body=vss
@@ -302,7 +302,7 @@ m=1
 }
 C {lab_wire.sym} 2440 -280 0 1 {name=l33 sig_type=std_logic lab=rs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -340 0 0 {name=MF2
-l=2u
+l=1u
 w=0.94u
 ng=1
 m=1
@@ -411,11 +411,11 @@ T {0.5 uA reference} -80 -310 0 0 0.25 0.25 {}
 T {sink bias nb} 100 -310 0 0 0.25 0.25 {}
 T {load bias pl} 400 -310 0 0 0.25 0.25 {}
 T {cascode bias pcas} 640 -310 0 0 0.25 0.25 {}
-T {The ncas diode sits on three unit resistors,
-so the sinks keep about 0.14 V over their
-resistor at 27 C, PTAT like the rest
-of the constant-gm bias. That leaves the
-cascodes room at 85 C and 1.14 V.} 920 -310 0 0 0.22 0.22 {}
+T {The ncas diode sits on 19 segments of the
+unit resistor, which puts d1/d2 at 0.22 V at
+27 C. That splits the room under the output's
+low peak between the sinks and the cascodes.
+At 85 C the two no longer fit (doc failure note).} 920 -310 0 0 0.22 0.22 {}
 T {INPUT PAIR AND FOLD} 1220 -1000 0 0 0.4 0.4 {}
 T {split tails, two units each
 mirrors on ibias use L=5.6u for tail matching} 1620 -1035 0 0 0.25 0.25 {}
@@ -427,14 +427,14 @@ gate area set for matching} 1770 -530 0 0 0.25 0.25 {}
 T {four rppd segments a half} 1770 -445 0 0 0.25 0.25 {}
 T {About 49 kOhm a half, which with 2/gm
 sets Gm near 7.1 uS.} 1770 -415 0 0 0.22 0.22 {}
-T {CMFB share, one unit in W/L, twice R.
-A quarter of the unit area keeps the cx
-pole well above node A's loop crossing.} 1770 -330 0 0 0.25 0.25 {}
+T {CMFB share, fast part: half the cx
+diode on two unit resistors. The slow
+part MFS1/MFS2 is below the sheet.} 1770 -330 0 0 0.25 0.25 {}
 T {long loads, low noise} 2660 -735 0 0 0.25 0.25 {}
 T {load cascodes} 2660 -615 0 0 0.25 0.25 {}
-T {fold cascodes} 2660 -515 0 0 0.25 0.25 {}
-T {fold sinks, six units
-50 mV across RS1, RS2 for noise} 2660 -370 0 0 0.25 0.25 {}
+T {fold cascodes, 40/1 for weak inversion} 2660 -515 0 0 0.25 0.25 {}
+T {fold sinks, four units at twice the unit width
+54 mV across RS1, RS2 for noise} 2660 -370 0 0 0.25 0.25 {}
 T {ADAPTIVE BIAS AND CMFB} 1490 -80 0 0 0.4 0.4 {}
 T {follower loops closed here} 1860 25 0 0 0.25 0.25 {}
 T {adaptive tail bias} 1610 270 0 0 0.25 0.25 {}
@@ -732,13 +732,13 @@ quarter of the current} 400 -280 0 0 0.22 0.22 {}
 T {RPQ lowers pcas by about 50 mV,
 which gives the degenerated
 loads their headroom.} 640 -280 0 0 0.22 0.22 {}
-T {About 0.11 V across RL1 and RL2 at tt
-cuts the load noise by a third.} 2660 -850 0 0 0.22 0.22 {}
+T {About 0.16 V across RL1 and RL2 at tt
+cuts the load noise by half.} 2660 -850 0 0 0.22 0.22 {}
 T {OPERATING POINT AT TT} -600 -350 0 0 0.4 0.4 {}
 T {1.2 V, 27 C, outputs at vcm
-d1 0.20 V, s1 0.81 V, l1 0.78 V, rl1 1.09 V
-pcas 0.34 V, ncas 0.45 V
-load 2.55 uA, fold sink 3.39 uA
+d1 0.22 V, s1 0.82 V, l1 0.78 V, rl1 1.03 V
+pcas 0.33 V, ncas 0.43 V
+load 2.59 uA, fold sink 2.32 uA, share 1.31 uA
 pair 2.11 uA, tail 1.24 uA a side} -600 -305 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -495 0 0 {name=MPU1
 l=1u
@@ -775,3 +775,131 @@ C {lab_pin.sym} -290 -495 0 0 {name=l905 sig_type=std_logic lab=on}
 N -210 -465 -210 -435 {lab=outn}
 C {lab_pin.sym} -210 -435 0 1 {name=l906 sig_type=std_logic lab=outn}
 T {Off, the outputs go to vdd.} -420 -405 0 0 0.22 0.22 {}
+T {COMMON-MODE ACTUATOR, SLOW PART} -560 420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 560 0 0 {name=MFS1
+l=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -460 530 -460 510 {lab=d1}
+C {lab_pin.sym} -460 510 0 1 {name=l901 sig_type=std_logic lab=d1}
+N -500 560 -520 560 {lab=cxs}
+C {lab_pin.sym} -520 560 0 0 {name=l902 sig_type=std_logic lab=cxs}
+N -460 590 -460 610 {lab=rfs1}
+C {lab_pin.sym} -460 610 0 1 {name=l903 sig_type=std_logic lab=rfs1}
+N -460 560 -440 560 {lab=vss}
+C {lab_pin.sym} -440 560 0 1 {name=l904 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -460 700 0 0 {name=RFS1
+w=1.0u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
+N -460 670 -460 650 {lab=rfs1}
+C {lab_pin.sym} -460 650 0 1 {name=l905 sig_type=std_logic lab=rfs1}
+N -460 730 -460 750 {lab=vss}
+C {lab_pin.sym} -460 750 0 1 {name=l906 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 560 0 0 {name=MFS2
+l=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -220 530 -220 510 {lab=d2}
+C {lab_pin.sym} -220 510 0 1 {name=l907 sig_type=std_logic lab=d2}
+N -260 560 -280 560 {lab=cxs}
+C {lab_pin.sym} -280 560 0 0 {name=l908 sig_type=std_logic lab=cxs}
+N -220 590 -220 610 {lab=rfs2}
+C {lab_pin.sym} -220 610 0 1 {name=l909 sig_type=std_logic lab=rfs2}
+N -220 560 -200 560 {lab=vss}
+C {lab_pin.sym} -200 560 0 1 {name=l910 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -220 700 0 0 {name=RFS2
+w=1.0u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=7
+m=1
+}
+N -220 670 -220 650 {lab=rfs2}
+C {lab_pin.sym} -220 650 0 1 {name=l911 sig_type=std_logic lab=rfs2}
+N -220 730 -220 750 {lab=vss}
+C {lab_pin.sym} -220 750 0 1 {name=l912 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 0 560 0 0 {name=RLAG
+w=0.625u
+l=25u
+model=rppd
+body=vss
+spiceprefix=X
+b=47
+m=1
+}
+N 0 530 0 510 {lab=cx}
+C {lab_pin.sym} 0 510 0 1 {name=l913 sig_type=std_logic lab=cx}
+N 0 590 0 610 {lab=cxs}
+C {lab_pin.sym} 0 610 0 1 {name=l914 sig_type=std_logic lab=cxs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 560 0 0 {name=MCL
+l=18u
+w=18u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 200 590 200 610 {lab=vdd}
+C {lab_pin.sym} 200 610 0 1 {name=l915 sig_type=std_logic lab=vdd}
+N 160 560 140 560 {lab=cxs}
+C {lab_pin.sym} 140 560 0 0 {name=l916 sig_type=std_logic lab=cxs}
+N 200 530 200 510 {lab=vdd}
+C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vdd}
+N 200 560 220 560 {lab=vdd}
+C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vdd}
+T {MFS1/MFS2 take 1.6 times the cx diode's current through the lag RLAG and MCL
+(a 324 um2 PMOS gate), so the loop keeps its full DC gain for the output
+common mode while only MF1/MF2 (half the diode's current) act above the
+lag corner. Together they are 2.1 times the diode, about 30% of the fold sinks.} -560 800 0 0 0.25 0.25 {}
+T {CASCODE BIAS FOLLOWS THE ADAPTIVE CURRENT} 500 420 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 560 0 0 {name=MCA
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 600 590 600 610 {lab=ncas}
+C {lab_pin.sym} 600 610 0 1 {name=l919 sig_type=std_logic lab=ncas}
+N 560 560 540 560 {lab=ga}
+C {lab_pin.sym} 540 560 0 0 {name=l920 sig_type=std_logic lab=ga}
+N 600 530 600 510 {lab=vdd}
+C {lab_pin.sym} 600 510 0 1 {name=l921 sig_type=std_logic lab=vdd}
+N 600 560 620 560 {lab=vdd}
+C {lab_pin.sym} 620 560 0 1 {name=l922 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 560 0 0 {name=MCB
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 800 590 800 610 {lab=ncas}
+C {lab_pin.sym} 800 610 0 1 {name=l923 sig_type=std_logic lab=ncas}
+N 760 560 740 560 {lab=gb}
+C {lab_pin.sym} 740 560 0 0 {name=l924 sig_type=std_logic lab=gb}
+N 800 530 800 510 {lab=vdd}
+C {lab_pin.sym} 800 510 0 1 {name=l925 sig_type=std_logic lab=vdd}
+N 800 560 820 560 {lab=vdd}
+C {lab_pin.sym} 820 560 0 1 {name=l926 sig_type=std_logic lab=vdd}
+T {1/25 copies of M12A/M12B into the ncas diode: at the full-scale peak
+ncas rises with the adaptive current by about the cascodes' extra gate
+drive, so d1/d2 keep the fold sinks' room in OTA1 and OTA2.} 500 660 0 0 0.25 0.25 {}
