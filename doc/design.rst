@@ -102,6 +102,7 @@ benga, the top level, holds benga_ctrl, which turns rst_n, en and range_lo into 
 It ties each node's sense ports to the node.
 benga_biquad brings the sense ports out separately only so that the cmfb bench can open each common-mode loop between the node and the sense gates, where the loop runs one way (`Common-mode loop probe between two one-ports <failure_loop_probe.rst>`__).
 benga_biquad holds the four transconductors, the fixed capacitors and the banks of the table above, and each transconductor has its own ibias leg in benga_bias.
+It also holds the estimated loads of the wiring between the cells, taken from a floorplan sketch and kept until the whole filter is drawn (`Floorplan and wire loads <floorplan.rst>`__).
 
 benga_ota
 ---------

@@ -26,4 +26,20 @@ XCB2 outn outp cap_cmim w=33.99u l=33.99u m=1
 XBA node_ap node_an bank clear vss benga_bank w=44.16u l=44.16u
 XBB outp outn bank clear vss benga_bank w=60.15u l=60.15u
 
+* ESTIMATED WIRE LOADS
+* Routes between the cells, from the plan in Floorplan and wire loads. They stand
+* until the whole filter is drawn and its extraction replaces them. The two sides
+* of each pair are routed alike, so they carry equal loads.
+CWAP node_ap vss 32.1f $ 135 um Metal3 at 66.3 aF/um, 380 um Metal4 at 60.9 aF/um
+CWAN node_an vss 32.1f $ 135 um Metal3 at 66.3 aF/um, 380 um Metal4 at 60.9 aF/um
+CWBP outp vss 15.3f $ 135 um Metal3 at 66.3 aF/um, 105 um Metal4 at 60.9 aF/um
+CWBN outn vss 15.3f $ 135 um Metal3 at 66.3 aF/um, 105 um Metal4 at 60.9 aF/um
+CWIP inp vss 6.7f $ 110 um Metal4 at 60.9 aF/um
+CWIN inn vss 6.7f $ 110 um Metal4 at 60.9 aF/um
+CWVCM vcm vss 38.0f $ 110 um Metal3 at 66.3 aF/um, 505 um Metal4 at 60.9 aF/um
+CWB1 ib1 vss 7.6f $ 55 um Metal3 at 66.3 aF/um, 65 um Metal4 at 60.9 aF/um
+CWB2 ib2 vss 16.7f $ 55 um Metal3 at 66.3 aF/um, 215 um Metal4 at 60.9 aF/um
+CWB3 ib3 vss 16.7f $ 55 um Metal3 at 66.3 aF/um, 215 um Metal4 at 60.9 aF/um
+CWB4 ib4 vss 7.6f $ 55 um Metal3 at 66.3 aF/um, 65 um Metal4 at 60.9 aF/um
+
 .ends
