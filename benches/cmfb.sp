@@ -1,4 +1,4 @@
-Benga common-mode loop gain at node A and node B, both ranges
+Benga common-mode loop gain at node A and node B, both ranges, at idle and at the peak
 * A loop probe (series voltage plus shunt current, two runs each) stands between
 * each node of benga_biquad and its sense ports, which the top level ties together.
 .lib cornerMOSlv.lib mos_tt
@@ -11,10 +11,14 @@ Benga common-mode loop gain at node A and node B, both ranges
 .include ../spice/benga_biquad.spice
 .param vdd=1.2
 .param va=1 ia=0 vb=0 ib=0
+.param vdiff=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDIG dvdd 0 {vdd}
+
+* DC DIFFERENTIAL INPUT
+VSIG sig 0 {vdiff}
 
 * DIGITAL PINS
 VON pinon 0 {vdd}
@@ -28,8 +32,10 @@ XDCL clearl pinon dvdd 0 sg13g2_inv_1
 * HIGH RANGE
 XBIASH vdd 0 on on_n ih1 ih2 ih3 ih4 benga_bias
 XVCMH vdd 0 on on_n vcmh benga_vcm
-RSPH vcmh inph 1k
-RSNH vcmh innh 1k
+ESPH sph vcmh sig 0 0.5
+ESNH snh vcmh sig 0 -0.5
+RSPH sph inph 1k
+RSNH snh innh 1k
 XBQH vdd 0 inph innh outph outnh aph anh saph sanh sbph sbnh
 + vcmh ih1 ih2 ih3 ih4 on bankh clearh benga_biquad
 CLPH outph 0 0.2p
@@ -46,8 +52,10 @@ IPBNH 0 outnh dc 0 ac {ib}
 * LOW RANGE
 XBIASL vdd 0 on on_n il1 il2 il3 il4 benga_bias
 XVCML vdd 0 on on_n vcml benga_vcm
-RSPL vcml inpl 1k
-RSNL vcml innl 1k
+ESPL spl vcml sig 0 0.5
+ESNL snl vcml sig 0 -0.5
+RSPL spl inpl 1k
+RSNL snl innl 1k
 XBQL vdd 0 inpl innl outpl outnl apl anl sapl sanl sbpl sbnl
 + vcml il1 il2 il3 il4 on bankl clearl benga_biquad
 CLPL outpl 0 0.2p
@@ -62,44 +70,63 @@ IPBPL 0 outpl dc 0 ac {ib}
 IPBNL 0 outnl dc 0 ac {ib}
 
 .control
-* node A: voltage run, then current run
-ac dec 20 1k 1g
-alterparam va=0
-alterparam ia=1
-reset
-ac dec 20 1k 1g
-* node B
-alterparam ia=0
-alterparam vb=1
-reset
-ac dec 20 1k 1g
-alterparam vb=0
-alterparam ib=1
-reset
-ac dec 20 1k 1g
-* return ratio from the two runs at each probe
-let v1 = ac1.v(aph)
-let i1 = ac1.i(vpaph)
-let v2 = ac2.v(aph)
-let i2 = ac2.i(vpaph)
-let node_a_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let v1 = ac1.v(apl)
-let i1 = ac1.i(vpapl)
-let v2 = ac2.v(apl)
-let i2 = ac2.i(vpapl)
-let node_a_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let v1 = ac3.v(outph)
-let i1 = ac3.i(vpbph)
-let v2 = ac4.v(outph)
-let i2 = ac4.i(vpbph)
-let node_b_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let v1 = ac3.v(outpl)
-let i1 = ac3.i(vpbpl)
-let v2 = ac4.v(outpl)
-let i2 = ac4.i(vpbpl)
-let node_b_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-set wr_singlescale
-set wr_vecnames
-wrdata cmfb.dat node_a_high node_b_high node_a_low node_b_low
+* Every loop is probed at idle and with 200 mV of DC differential input, the
+* peak of 400 mVpp, where the sense pairs steer furthest.
+set sets = ( idle peak )
+let index = 0
+foreach input 0 0.2
+  let index = index + 1
+  set name = $sets[$&index]
+  alterparam vdiff=$input
+
+  * node A: voltage run, then current run
+  alterparam va=1
+  reset
+  ac dec 20 1k 1g
+  set a1 = $curplot
+  alterparam va=0
+  alterparam ia=1
+  reset
+  ac dec 20 1k 1g
+  set a2 = $curplot
+
+  * node B
+  alterparam ia=0
+  alterparam vb=1
+  reset
+  ac dec 20 1k 1g
+  set b1 = $curplot
+  alterparam vb=0
+  alterparam ib=1
+  reset
+  ac dec 20 1k 1g
+  set b2 = $curplot
+  alterparam ib=0
+
+  * return ratio from the two runs at each probe
+  let v1 = {$a1}.v(aph)
+  let i1 = {$a1}.i(vpaph)
+  let v2 = {$a2}.v(aph)
+  let i2 = {$a2}.i(vpaph)
+  let node_a_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  let v1 = {$a1}.v(apl)
+  let i1 = {$a1}.i(vpapl)
+  let v2 = {$a2}.v(apl)
+  let i2 = {$a2}.i(vpapl)
+  let node_a_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  let v1 = {$b1}.v(outph)
+  let i1 = {$b1}.i(vpbph)
+  let v2 = {$b2}.v(outph)
+  let i2 = {$b2}.i(vpbph)
+  let node_b_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  let v1 = {$b1}.v(outpl)
+  let i1 = {$b1}.i(vpbpl)
+  let v2 = {$b2}.v(outpl)
+  let i2 = {$b2}.i(vpbpl)
+  let node_b_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata cmfb_{$name}.dat node_a_high node_b_high node_a_low node_b_low
+end
 .endc
 .end

@@ -66,31 +66,62 @@ def margin(freq, loop, what="loop gain"):
     return (None if ugf is None else float(ugf)), float(pm)
 
 
+def dc_gain(freq, loop):
+    """|T| at the lowest frequency of the run."""
+    return float(np.abs(np.asarray(loop)[np.argmin(freq)]))
+
+
+def measure_file(path, prefix, seen, figures):
+    """Margins of every loop in one file: [(name, phase margin, DC loop gain)]."""
+    freq, vectors = read(path)
+    loops = vectors.others()
+    if not loops:
+        raise MeasureError(f"{path}: no loop gain vectors")
+
+    found = []
+    for name in loops:
+        tag = prefix + sanitize(name)
+        if tag in seen:
+            raise MeasureError(
+                f"{path}: loop {name!r} and {seen[tag]!r} both print as {tag!r}")
+        seen[tag] = name
+
+        ugf, pm = margin(freq, vectors[name], f"{path}: {name}")
+        figures[f"pm_{tag}"] = pm
+        if ugf is None:
+            print(f"benga.loop: {path}: {name} stays below unity gain, "
+                  "so it regulates nothing and has no margin", file=sys.stderr)
+        else:
+            figures[f"ugf_{tag}_mhz"] = ugf / 1e6
+        found.append((name, pm, dc_gain(freq, vectors[name])))
+    return found
+
+
 def measure(args):
+    if not args.files and not args.sets:
+        raise MeasureError("no loop gain files given")
     figures = {}
-    worst = None
     seen = {}
+    worst = None
     for path in args.files:
-        freq, vectors = read(path)
-        loops = vectors.others()
-        if not loops:
-            raise MeasureError(f"{path}: no loop gain vectors")
-
-        for name in loops:
-            tag = sanitize(name)
-            if tag in seen:
-                raise MeasureError(
-                    f"{path}: loop {name!r} and {seen[tag]!r} both print as {tag!r}")
-            seen[tag] = name
-
-            ugf, pm = margin(freq, vectors[name], f"{path}: {name}")
-            figures[f"pm_{tag}"] = pm
-            if ugf is None:
-                print(f"benga.loop: {path}: {name} stays below unity gain, "
-                      "so it regulates nothing and has no margin", file=sys.stderr)
-            else:
-                figures[f"ugf_{tag}_mhz"] = ugf / 1e6
+        for _, pm, _ in measure_file(path, "", seen, figures):
             worst = pm if worst is None else min(worst, pm)
+
+    # NAMED SETS
+    names = set()
+    for name, path in args.sets or []:
+        label = sanitize(name)
+        if label in names:
+            raise MeasureError(f"set {name!r} is given twice")
+        names.add(label)
+        found = measure_file(path, label + "_", seen, figures)
+        least_pm = min(found, key=lambda item: item[1])
+        weakest = min(found, key=lambda item: item[2])
+        figures[f"pm_{label}_deg"] = least_pm[1]
+        figures[f"loop_gain_{label}"] = weakest[2]
+        print(f"benga.loop: {name}: weakest loop {weakest[0]} (DC loop gain {weakest[2]:.4g}), "
+              f"least phase margin in {least_pm[0]}", file=sys.stderr)
+        worst = least_pm[1] if worst is None else min(worst, least_pm[1])
 
     figures["pm_deg"] = worst
     return figures
@@ -99,8 +130,11 @@ def measure(args):
 def parser():
     result = argparse.ArgumentParser(
         prog="benga.loop", description="Unity-gain frequency and phase margin of loop gains.")
-    result.add_argument("files", nargs="+", metavar="FILE",
+    result.add_argument("files", nargs="*", metavar="FILE",
                         help="wrdata file of an .ac run, every vector a return ratio T")
+    result.add_argument("--set", nargs=2, action="append", dest="sets", metavar=("NAME", "FILE"),
+                        help="a file of loops run at one operating point, which also gets "
+                             "pm_NAME_deg and loop_gain_NAME (the least DC loop gain)")
     return result
 
 

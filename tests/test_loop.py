@@ -229,3 +229,90 @@ def test_cli_missing_column(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no loop gain" in captured.err
+
+
+# IDLE AND PEAK SETS
+
+def set_files(tmp_path, peak_worse=True):
+    # the weakest DC loop gain and the least phase margin sit in different loops
+    strong = [("node_a", integrator(FREQ, 1e4, [100.0, 2e6])),
+              ("node_b", integrator(FREQ, 300.0, [1e3, 20e6]))]
+    weak = [("node_a", integrator(FREQ, 60.0, [1e4, 20e6])),
+            ("node_b", integrator(FREQ, 2e3, [100.0, 2e5]))]
+    idle = write_loops(tmp_path / "idle.txt", weak if not peak_worse else strong)
+    peak = write_loops(tmp_path / "peak.txt", strong if not peak_worse else weak)
+    return idle, peak
+
+
+@pytest.mark.parametrize("peak_worse", [True, False])
+@pytest.mark.parametrize("peak_first", [False, True])
+def test_sets(tmp_path, capsys, peak_worse, peak_first):
+    idle, peak = set_files(tmp_path, peak_worse)
+    given = [["--set", "idle", str(idle)], ["--set", "peak", str(peak)]]
+    assert main([word for words in (given[::-1] if peak_first else given) for word in words]) == 0
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+
+    strong_pm = expected_margin(1e4, [100.0, 2e6])[1]
+    weak_pm = expected_margin(2e3, [100.0, 2e5])[1]
+    assert weak_pm < strong_pm - 10
+    worse, better = ("peak", "idle") if peak_worse else ("idle", "peak")
+    assert values[f"pm_{worse}_deg"] == pytest.approx(weak_pm, abs=0.1)
+    assert values[f"pm_{better}_deg"] == pytest.approx(strong_pm, abs=0.1)
+    assert values[f"loop_gain_{worse}"] == pytest.approx(60.0, rel=1e-3)
+    assert values[f"loop_gain_{better}"] == pytest.approx(300.0, rel=1e-3)
+    assert values["pm_deg"] == values[f"pm_{worse}_deg"]
+    assert values[f"pm_{worse}_node_b"] == values[f"pm_{worse}_deg"]
+    assert values[f"pm_{better}_node_a"] == values[f"pm_{better}_deg"]
+    assert f"{worse}: weakest loop node_a (DC loop gain 60" in captured.err
+    assert f"{better}: weakest loop node_b (DC loop gain 300" in captured.err
+
+
+def test_sets_with_plain_file(tmp_path, loop_files, capsys):
+    idle, peak = set_files(tmp_path)
+    worst = write_loops(tmp_path / "worst.txt", [("tw", integrator(FREQ, 1e4, [100.0, 8e5]))])
+    assert main([str(worst), "--set", "idle", str(idle), "--set", "peak", str(peak)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["pm_deg"] == values["pm_tw"]
+    assert values["pm_tw"] < values["pm_peak_deg"]
+
+
+def test_positive_feedback_in_set(tmp_path, capsys):
+    idle, _ = set_files(tmp_path)
+    peak = write_loops(tmp_path / "flipped.txt", [("node_a", -integrator(FREQ, 1e4, [100.0, 5e6]))])
+    assert main(["--set", "idle", str(idle), "--set", "peak", str(peak)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["pm_peak_deg"] < 0
+    assert values["pm_deg"] == values["pm_peak_deg"]
+    assert values["loop_gain_peak"] == pytest.approx(1e4, rel=1e-3)
+
+
+def test_set_twice(tmp_path, capsys):
+    idle, peak = set_files(tmp_path)
+    assert main(["--set", "idle", str(idle), "--set", "idle", str(peak)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "twice" in captured.err
+
+
+def test_set_missing_file(tmp_path, capsys):
+    idle, _ = set_files(tmp_path)
+    assert main(["--set", "idle", str(idle), "--set", "peak", str(tmp_path / "absent.txt")]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "absent.txt" in captured.err
+
+
+def test_set_garbled(tmp_path, capsys):
+    idle, peak = set_files(tmp_path)
+    with open(peak, "a") as handle:
+        handle.write(" 2e9 1 0 1\n")
+    assert main(["--set", "idle", str(idle), "--set", "peak", str(peak)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "error" in captured.err
+
+
+def test_no_input(capsys):
+    assert main([]) != 0
+    assert capsys.readouterr().out == ""
