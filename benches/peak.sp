@@ -10,10 +10,11 @@ Benga saturation margins in the four transconductors and output common mode at t
 .param vdd=1.2
 
 * REPLICA SIZES
-.param w_ms=11.25u l_ms=4u ng_ms=6
-.param w_mf=0.94u l_mf=2u ng_mf=1
-.param w_mk=10u l_mk=1u ng_mk=2
-.param w_m14=7.5u l_m14=16u ng_m14=1
+.param w_ms=15u l_ms=4u ng_ms=4
+.param w_mf=0.94u l_mf=1u ng_mf=1
+.param w_mfs=3u l_mfs=1u ng_mfs=1
+.param w_mk=40u l_mk=1u ng_mk=8
+.param w_m14=30u l_m14=8u ng_m14=1
 .param w_m8=5u l_m8=1u ng_m8=1
 
 * SUPPLIES
@@ -61,11 +62,13 @@ XM dh gh sh sh sg13_lv_pmos w={w} l={l} ng={ng} m=1
 .ends
 
 * One transconductor's devices on its own net names
-.subckt replicas inp inn outp outn d1 d2 nb cx ncas rs1 rs2 rf1 rf2 nd rsa rsb xa xb ka kb
+.subckt replicas inp inn outp outn d1 d2 nb cx cxs ncas rs1 rs2 rf1 rf2 rfs1 rfs2 nd rsa rsb xa xb ka kb
 XMS1 d1 nb rs1 hold_n w={w_ms} l={l_ms} ng={ng_ms}
 XMS2 d2 nb rs2 hold_n w={w_ms} l={l_ms} ng={ng_ms}
 XMF1 d1 cx rf1 hold_n w={w_mf} l={l_mf} ng={ng_mf}
 XMF2 d2 cx rf2 hold_n w={w_mf} l={l_mf} ng={ng_mf}
+XMFS1 d1 cxs rfs1 hold_n w={w_mfs} l={l_mfs} ng={ng_mfs}
+XMFS2 d2 cxs rfs2 hold_n w={w_mfs} l={l_mfs} ng={ng_mfs}
 XMK1 outn ncas d1 hold_n w={w_mk} l={l_mk} ng={ng_mk}
 XMK2 outp ncas d2 hold_n w={w_mk} l={l_mk} ng={ng_mk}
 XM14A d1 nd rsa hold_n w={w_m14} l={l_m14} ng={ng_m14}
@@ -80,26 +83,26 @@ XM8B kb inn xb hold_p w={w_m8} l={l_m8} ng={ng_m8}
 * match nothing. A replica held at a missing net carries no current, which the
 * post step rejects.
 XR1 inp inn xdut.node_ap xdut.node_an
-+ xdut.xbq.xota1.d1 xdut.xbq.xota1.d2 xdut.xbq.xota1.nb xdut.xbq.xota1.cx xdut.xbq.xota1.ncas
-+ xdut.xbq.xota1.rs1 xdut.xbq.xota1.rs2 xdut.xbq.xota1.rf1 xdut.xbq.xota1.rf2
++ xdut.xbq.xota1.d1 xdut.xbq.xota1.d2 xdut.xbq.xota1.nb xdut.xbq.xota1.cx xdut.xbq.xota1.cxs xdut.xbq.xota1.ncas
++ xdut.xbq.xota1.rs1 xdut.xbq.xota1.rs2 xdut.xbq.xota1.rf1 xdut.xbq.xota1.rf2 xdut.xbq.xota1.rfs1 xdut.xbq.xota1.rfs2
 + xdut.xbq.xota1.xada_nd xdut.xbq.xota1.xada_rsa xdut.xbq.xota1.xada_rsb
 + xdut.xbq.xota1.xada_xa xdut.xbq.xota1.xada_xb xdut.xbq.xota1.xada_ka xdut.xbq.xota1.xada_kb
 + replicas
 XR2 outn outp xdut.node_ap xdut.node_an
-+ xdut.xbq.xota2.d1 xdut.xbq.xota2.d2 xdut.xbq.xota2.nb xdut.xbq.xota2.cx xdut.xbq.xota2.ncas
-+ xdut.xbq.xota2.rs1 xdut.xbq.xota2.rs2 xdut.xbq.xota2.rf1 xdut.xbq.xota2.rf2
++ xdut.xbq.xota2.d1 xdut.xbq.xota2.d2 xdut.xbq.xota2.nb xdut.xbq.xota2.cx xdut.xbq.xota2.cxs xdut.xbq.xota2.ncas
++ xdut.xbq.xota2.rs1 xdut.xbq.xota2.rs2 xdut.xbq.xota2.rf1 xdut.xbq.xota2.rf2 xdut.xbq.xota2.rfs1 xdut.xbq.xota2.rfs2
 + xdut.xbq.xota2.xada_nd xdut.xbq.xota2.xada_rsa xdut.xbq.xota2.xada_rsb
 + xdut.xbq.xota2.xada_xa xdut.xbq.xota2.xada_xb xdut.xbq.xota2.xada_ka xdut.xbq.xota2.xada_kb
 + replicas
 XR3 xdut.node_ap xdut.node_an outp outn
-+ xdut.xbq.xota3.d1 xdut.xbq.xota3.d2 xdut.xbq.xota3.nb xdut.xbq.xota3.cx xdut.xbq.xota3.ncas
-+ xdut.xbq.xota3.rs1 xdut.xbq.xota3.rs2 xdut.xbq.xota3.rf1 xdut.xbq.xota3.rf2
++ xdut.xbq.xota3.d1 xdut.xbq.xota3.d2 xdut.xbq.xota3.nb xdut.xbq.xota3.cx xdut.xbq.xota3.cxs xdut.xbq.xota3.ncas
++ xdut.xbq.xota3.rs1 xdut.xbq.xota3.rs2 xdut.xbq.xota3.rf1 xdut.xbq.xota3.rf2 xdut.xbq.xota3.rfs1 xdut.xbq.xota3.rfs2
 + xdut.xbq.xota3.xada_nd xdut.xbq.xota3.xada_rsa xdut.xbq.xota3.xada_rsb
 + xdut.xbq.xota3.xada_xa xdut.xbq.xota3.xada_xb xdut.xbq.xota3.xada_ka xdut.xbq.xota3.xada_kb
 + replicas
 XR4 xdut.node_an xdut.node_ap xdut.node_ap xdut.node_an
-+ xdut.xbq.xota4.d1 xdut.xbq.xota4.d2 xdut.xbq.xota4.nb xdut.xbq.xota4.cx xdut.xbq.xota4.ncas
-+ xdut.xbq.xota4.rs1 xdut.xbq.xota4.rs2 xdut.xbq.xota4.rf1 xdut.xbq.xota4.rf2
++ xdut.xbq.xota4.d1 xdut.xbq.xota4.d2 xdut.xbq.xota4.nb xdut.xbq.xota4.cx xdut.xbq.xota4.cxs xdut.xbq.xota4.ncas
++ xdut.xbq.xota4.rs1 xdut.xbq.xota4.rs2 xdut.xbq.xota4.rf1 xdut.xbq.xota4.rf2 xdut.xbq.xota4.rfs1 xdut.xbq.xota4.rfs2
 + xdut.xbq.xota4.xada_nd xdut.xbq.xota4.xada_rsa xdut.xbq.xota4.xada_rsb
 + xdut.xbq.xota4.xada_xa xdut.xbq.xota4.xada_xb xdut.xbq.xota4.xada_ka xdut.xbq.xota4.xada_kb
 + replicas
@@ -107,7 +110,7 @@ XR4 xdut.node_an xdut.node_ap xdut.node_ap xdut.node_an
 .control
 save v(outp) v(outn) v(vcm)
 foreach ota 1 2 3 4
-  foreach dev ms1 ms2 mf1 mf2 mk1 mk2 m14a m14b
+  foreach dev ms1 ms2 mf1 mf2 mfs1 mfs2 mk1 mk2 m14a m14b
     save v(xr{$ota}.x{$dev}.ds) @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[vdss] @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[ids]
   end
   foreach dev m8a m8b
@@ -115,26 +118,35 @@ foreach ota 1 2 3 4
   end
 end
 
-* +-200 mV stands for the peak of 400 mVpp
-dc vsig -0.2 0.2 10m
+* +-200 mV stands for the peak of 400 mVpp. Each sweep starts at idle, because a
+* direct operating point at the peak can settle on an unstable equilibrium at ss_cold.
+foreach stop 0.2 -0.2
+  let step = $stop / 20
+  dc vsig 0 $stop $&step
+  if $stop > 0
+    set side = rise
+  else
+    set side = fall
+  end
 
-* MARGINS AND COMMON MODE
-let cm = (v(outp) + v(outn)) / 2 - v(vcm)
-set columns = ( cm )
-foreach ota 1 2 3 4
-  foreach dev ms1 ms2 mf1 mf2 mk1 mk2 m14a m14b
-    let margin_{$dev}_xota{$ota} = v(xr{$ota}.x{$dev}.ds) - @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[vdss]
-    let current_{$dev}_xota{$ota} = @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[ids]
-    set columns = ( $columns margin_{$dev}_xota{$ota} current_{$dev}_xota{$ota} )
+  * MARGINS AND COMMON MODE
+  let cm = (v(outp) + v(outn)) / 2 - v(vcm)
+  set columns = ( cm )
+  foreach ota 1 2 3 4
+    foreach dev ms1 ms2 mf1 mf2 mfs1 mfs2 mk1 mk2 m14a m14b
+      let margin_{$dev}_xota{$ota} = v(xr{$ota}.x{$dev}.ds) - @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[vdss]
+      let current_{$dev}_xota{$ota} = @n.xr{$ota}.x{$dev}.xm.nsg13_lv_nmos[ids]
+      set columns = ( $columns margin_{$dev}_xota{$ota} current_{$dev}_xota{$ota} )
+    end
+    foreach dev m8a m8b
+      let margin_{$dev}_xota{$ota} = v(xr{$ota}.x{$dev}.ds) - @n.xr{$ota}.x{$dev}.xm.nsg13_lv_pmos[vdss]
+      let current_{$dev}_xota{$ota} = @n.xr{$ota}.x{$dev}.xm.nsg13_lv_pmos[ids]
+      set columns = ( $columns margin_{$dev}_xota{$ota} current_{$dev}_xota{$ota} )
+    end
   end
-  foreach dev m8a m8b
-    let margin_{$dev}_xota{$ota} = v(xr{$ota}.x{$dev}.ds) - @n.xr{$ota}.x{$dev}.xm.nsg13_lv_pmos[vdss]
-    let current_{$dev}_xota{$ota} = @n.xr{$ota}.x{$dev}.xm.nsg13_lv_pmos[ids]
-    set columns = ( $columns margin_{$dev}_xota{$ota} current_{$dev}_xota{$ota} )
-  end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata peak_{$side}.dat $columns
 end
-set wr_singlescale
-set wr_vecnames
-wrdata peak.dat $columns
 .endc
 .end

@@ -1,11 +1,13 @@
 import argparse
 import sys
 
+import numpy as np
+
 from benga import MeasureError
 from benga.cli import run
 from benga.transfer import at, reach, worst_end
-from benga.waves import ordered
-from benga.wrdata import read
+from benga.waves import ordered, real
+from benga.wrdata import Vectors, read
 
 # A replica held at a net that is missing from the netlist has its gate at 0 V
 # and leaks up to 16 nA at ff_hot, while the least current of a replica in the
@@ -50,8 +52,24 @@ def least(vin, vectors, pairs, inputs):
     return min(found)
 
 
+def joined(paths, names):
+    """One sweep from the sweeps of several files (each starting at idle), with
+    the input rising and each input once."""
+    parts = [read(path, names)[1] for path in paths]
+    first = parts[0]
+    for part in parts[1:]:
+        if sorted(part) != sorted(first):
+            raise MeasureError(f"{part.path} and {first.path} hold different columns")
+    vin = np.concatenate([real(part[names[0]], "input voltage") for part in parts])
+    keep = np.unique(vin, return_index=True)[1]
+    merged = Vectors(first.path, first.scale_name)
+    for name in first:
+        merged[name] = np.concatenate([np.asarray(part[name]) for part in parts])[keep]
+    return merged
+
+
 def measure(args):
-    _, vectors = read(args.file, [args.input, args.common_mode])
+    vectors = joined(args.file, [args.input, args.common_mode])
     pairs = replicas(vectors, (args.input, args.common_mode))
     names = list(pairs) + list(pairs.values())
     vin, columns = ordered(vectors[args.input], vectors[args.common_mode],
@@ -75,7 +93,7 @@ def measure(args):
 def parser():
     result = argparse.ArgumentParser(
         prog="benga.peak", description="Least saturation margin and output common mode at the peak and at idle.")
-    result.add_argument("file", help="wrdata file of the .dc sweep, with margin_DEVICE and current_DEVICE columns")
+    result.add_argument("file", nargs="+", help="wrdata files of the .dc sweeps, each from idle outwards, with margin_DEVICE and current_DEVICE columns")
     result.add_argument("--input", required=True, help="differential input voltage (scale or column)")
     result.add_argument("--common-mode", required=True, help="output common mode minus vcm")
     result.add_argument("--peak", type=float, required=True, help="input of the peak, taken at both signs (V)")

@@ -173,3 +173,38 @@ def test_garbled(peak_file, capsys, row):
     with open(peak_file, "a") as handle:
         handle.write(row)
     assert "error" in failure_message(capsys, main(args(peak_file)))
+
+
+# TWO SWEEPS FROM IDLE
+
+def halves(tmp_path, swap=False):
+    margins = {"ms1_xota1": tilted(0.12, 0.3), "mk1_xota3": tilted(0.08, -0.55)}
+    rise = SWEEP >= 0
+    fall = SWEEP <= 0
+    files = []
+    for name, keep in (("rise", rise), ("fall", fall)):
+        order = slice(None) if name == "rise" else slice(None, None, -1)
+        files.append(write_file(
+            tmp_path / f"peak_{name}.txt",
+            {key: value[keep][order] for key, value in margins.items()},
+            vin=SWEEP[keep][order], common=common_mode(SWEEP[keep][order])))
+    return files[::-1] if swap else files
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_two_sweeps_from_idle(tmp_path, capsys, swap):
+    files = halves(tmp_path, swap)
+    assert main([*map(str, files), "--input", "v-sweep", "--common-mode", "cm", "--peak", str(PEAK)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["margin_mv"] == pytest.approx(-30.0, abs=1e-6)
+    assert values["cm_full_mv"] == pytest.approx(-7.0, abs=1e-6)
+    assert values["cm_idle_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_sweeps_with_different_columns_fail(tmp_path, capsys):
+    rise, fall = halves(tmp_path)
+    write_file(fall, {"ms1_xota1": tilted(0.12, 0.3)[SWEEP <= 0][::-1]},
+               vin=SWEEP[SWEEP <= 0][::-1], common=common_mode(SWEEP[SWEEP <= 0][::-1]))
+    status = main([str(rise), str(fall), "--input", "v-sweep", "--common-mode", "cm", "--peak", str(PEAK)])
+    message = failure_message(capsys, status)
+    assert "different columns" in message
