@@ -11,8 +11,8 @@ Benga saturation margins in the four transconductors and output common mode at t
 
 * REPLICA SIZES
 .param w_ms=15u l_ms=4u ng_ms=4
-.param w_mf=0.94u l_mf=1u ng_mf=1
-.param w_mfs=3u l_mfs=1u ng_mfs=1
+.param w_mf=1.875u l_mf=2u ng_mf=1
+.param w_mfs=6u l_mfs=2u ng_mfs=1
 .param w_mk=40u l_mk=1u ng_mk=8
 .param w_m14=30u l_m14=8u ng_m14=1
 .param w_m8=5u l_m8=1u ng_m8=1

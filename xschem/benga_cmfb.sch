@@ -75,16 +75,16 @@ C {lab_pin.sym} 600 -170 0 1 {name=l13 sig_type=std_logic lab=senn}
 C {lab_wire.sym} 260 -170 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_wire.sym} 440 -70 0 0 {name=l15 sig_type=std_logic lab=cy}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MDY
-l=1u
-w=1.875u
+l=2u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 1 {name=MDX
-l=1u
-w=1.875u
+l=2u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -117,10 +117,11 @@ T {half a unit each side} 150 -385 0 0 0.25 0.25 {}
 T {sense gates on the outputs
 reference gates on vcm} 640 -200 0 0 0.25 0.25 {}
 T {DIODE LOADS} -320 -10 0 0 0.4 0.4 {}
-T {1.875/1 on a unit resistor, copied
+T {3.75/2 on a unit resistor, copied
 2.1 times into the fold (MF and MFS);
-short and small, so the cx pole stays
-well above node A's loop crossing} 640 40 0 0 0.25 0.25 {}
+its area is set by the shares' matching,
+and the cx pole stays above node A's
+loop crossing} 640 40 0 0 0.25 0.25 {}
 N -440 -400 -380 -400 {lab=vdd}
 N -440 -360 -380 -360 {lab=vss}
 N -440 -320 -380 -320 {lab=senp}

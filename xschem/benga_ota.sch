@@ -215,7 +215,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -220 0 1 {name=RS1
-w=2.55u
+w=2.5u
 l=25u
 model=rppd
 body=vss
@@ -225,8 +225,8 @@ m=1
 }
 C {lab_wire.sym} 1340 -280 0 0 {name=l23 sig_type=std_logic lab=rs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -340 0 1 {name=MF1
-l=1u
-w=0.94u
+l=2u
+w=1.875u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -292,7 +292,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -220 0 0 {name=RS2
-w=2.55u
+w=2.5u
 l=25u
 model=rppd
 body=vss
@@ -302,8 +302,8 @@ m=1
 }
 C {lab_wire.sym} 2440 -280 0 1 {name=l33 sig_type=std_logic lab=rs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -340 0 0 {name=MF2
-l=1u
-w=0.94u
+l=2u
+w=1.875u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -777,8 +777,8 @@ C {lab_pin.sym} -210 -435 0 1 {name=l906 sig_type=std_logic lab=outn}
 T {Off, the outputs go to vdd.} -420 -405 0 0 0.22 0.22 {}
 T {COMMON-MODE ACTUATOR, SLOW PART} -560 420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 560 0 0 {name=MFS1
-l=1u
-w=3u
+l=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -806,8 +806,8 @@ C {lab_pin.sym} -460 650 0 1 {name=l905 sig_type=std_logic lab=rfs1}
 N -460 730 -460 750 {lab=vss}
 C {lab_pin.sym} -460 750 0 1 {name=l906 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 560 0 0 {name=MFS2
-l=1u
-w=3u
+l=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
