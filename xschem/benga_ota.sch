@@ -163,11 +163,11 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1020 -440 0 0 {name=RNC
 w=0.625u
-l=25u
+l=23.75u
 model=rppd
 body=vss
 spiceprefix=X
-b=18
+b=19
 m=1
 }
 C {lab_wire.sym} 1020 -500 0 1 {name=l20 sig_type=std_logic lab=rnc}
@@ -411,8 +411,8 @@ T {0.5 uA reference} -80 -310 0 0 0.25 0.25 {}
 T {sink bias nb} 100 -310 0 0 0.25 0.25 {}
 T {load bias pl} 400 -310 0 0 0.25 0.25 {}
 T {cascode bias pcas} 640 -310 0 0 0.25 0.25 {}
-T {The ncas diode sits on 19 segments of the
-unit resistor, which puts d1/d2 at 0.22 V at
+T {The ncas diode sits on 20 segments of
+23.75 um, which puts d1/d2 at 0.22 V at
 27 C. That splits the room under the output's
 low peak between the sinks and the cascodes.
 At 85 C the two no longer fit (doc failure note).} 920 -310 0 0 0.22 0.22 {}
