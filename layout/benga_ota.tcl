@@ -1,15 +1,9 @@
-# benga_ota layout: one transconductor with its adaptive bias and common-mode loop.
+# benga_ota layout: one transconductor with its adaptive bias and common-mode loop,
+# drawn as one half and its mirror about the vertical axis x = 0.
 #
-# Run in batch by `make layout` from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc benga_ota.tcl
-# It places the kit's own generators (sg13_lv_pmos, sg13_lv_nmos, rppd) in rows and
-# draws the wiring itself. Every device sits in its own guard ring, so each PMOS has
-# its own well and body net. Wiring layers:
-#   Metal2  gates and guard rings, straight up from the device to its channel
-#   Metal3  drains, sources and resistor ends, straight up to the channel
-#   Metal4  one track a net in the channel above each row, 0.9 um apart
-#   Metal5  one spine a net at the right, 1.2 um apart, joining the channels
-# so no two nets cross on one layer. The ports are labelled on their spines.
+# `make layout` runs this in batch in build/layout. The sizes are in the device
+# table below; the rows say which devices share a ring and in which order; every
+# position, ring, track and trunk follows from those two tables.
 
 set top benga_ota
 drc off
@@ -19,27 +13,230 @@ load $top
 units internal
 
 # ---------------------------------------------------------------------------
-# DRAWING HELPERS. Coordinates are Magic internal units (5 nm).
+# DEVICE TABLE, as in the schematics of benga_ota, benga_adabias (pb is ibias,
+# fa/fb are ga/gb, tp/tn are s1/s2, sp/sn are d1/d2) and benga_cmfb.
+#   MOS: name P|N  W (total, um)  L  NF (fingers)   -     {drain gate source body}  partner
+#   rppd: name R   W  L  B (bends)   SEG (straight segments drawn)  {end end body}   partner
+# The partner is the device that the mirror puts where this one is; "-" for a
+# device shared by both halves. A MOS is drawn in NF parts of one finger, or in
+# two halves of one finger when NF is 1 and W is 2 um or more; an rppd in SEG/2
+# parts of two segments joined at the bottom.
+
+set devices {
+    MPB  P 5.6   5.6  1  - {ibias ibias vdd vdd}  -
+    MPD  P 1     0.13 1  - {ibias on vdd vdd}     -
+    MPN  P 7     5.6  1  - {nb ibias vdd vdd}     -
+    MNB  N 1.875 4    1  - {nb nb rnb vss}        -
+    RNB  R 0.625 25   7  8 {rnb vss vss}          -
+    MNP  N 1.875 4    1  - {pl nb rnp vss}        -
+    RNP  R 0.625 25   7  8 {rnp vss vss}          -
+    MPL  P 6.2   5.6  1  - {pl pl rpl vdd}        -
+    RPL  R 0.625 25  15 16 {vdd rpl vss}          -
+    MNQ  N 1.875 4    1  - {pcas nb rnq vss}      -
+    RNQ  R 0.625 25   7  8 {rnq vss vss}          -
+    MPQ  P 0.625 10   1  - {pcas pcas rpq vdd}    -
+    RPQ  R 0.625 25   7  8 {vdd rpq vss}          -
+    MPC  P 7     5.6  1  - {ncas ibias vdd vdd}   -
+    MNC  N 1.25  1    1  - {ncas ncas rnc vss}    -
+    RNC  R 0.625 25  23 24 {rnc vss vss}          -
+    ML1  P 25    5.6  4  - {l1 pl rl1 vdd}        ML2
+    ML2  P 25    5.6  4  - {l2 pl rl2 vdd}        ML1
+    RL1  R 1.22  25   7  8 {vdd rl1 vss}          RL2
+    RL2  R 1.22  25   7  8 {vdd rl2 vss}          RL1
+    MQ1  P 20    1    4  - {outn pcas l1 vdd}     MQ2
+    MQ2  P 20    1    4  - {outp pcas l2 vdd}     MQ1
+    MK1  N 10    1    2  - {outn ncas d1 vss}     MK2
+    MK2  N 10    1    2  - {outp ncas d2 vss}     MK1
+    MS1  N 11.25 4    6  - {d1 nb rs1 vss}        MS2
+    MS2  N 11.25 4    6  - {d2 nb rs2 vss}        MS1
+    RS1  R 3.75  25   7  8 {rs1 vss vss}          RS2
+    RS2  R 3.75  25   7  8 {rs2 vss vss}          RS1
+    MF1  N 0.94  2    1  - {d1 cx rf1 vss}        MF2
+    MF2  N 0.94  2    1  - {d2 cx rf2 vss}        MF1
+    RF1  R 0.625 25  15 16 {rf1 vss vss}          RF2
+    RF2  R 0.625 25  15 16 {rf2 vss vss}          RF1
+    MT1  P 14    5.6  2  - {s1 ibias vdd vdd}     MT2
+    MT2  P 14    5.6  2  - {s2 ibias vdd vdd}     MT1
+    M1   P 28    1.4  4  - {d1 inp s1 s1}         M2
+    M2   P 28    1.4  4  - {d2 inn s2 s2}         M1
+    RD1  R 0.625 29.4 3  4 {s1 sm vss}            RD2
+    RD2  R 0.625 29.4 3  4 {sm s2 vss}            RD1
+    MPU1 P 1     1    1  - {outp on vdd vdd}      MPU2
+    MPU2 P 1     1    1  - {outn on vdd vdd}      MPU1
+    M10A P 5     4    1  - {xa ga vdd vdd}        M10B
+    M10B P 5     4    1  - {xb gb vdd vdd}        M10A
+    M8A  P 5     1    1  - {ka inp xa xa}         M8B
+    M8B  P 5     1    1  - {kb inn xb xb}         M8A
+    MP7  P 7     5.6  1  - {n7 ibias vdd vdd}     -
+    MN7  N 1.875 4    1  - {n7 n7 vss vss}        -
+    M7A  N 3.45  4    1  - {ka n7 vss vss}        M7B
+    M7B  N 3.45  4    1  - {kb n7 vss vss}        M7A
+    MHA  P 7     5.6  1  - {ga ibias vdd vdd}     MHB
+    MHB  P 7     5.6  1  - {gb ibias vdd vdd}     MHA
+    MDA  P 3     1    1  - {ka ka ga ga}          MDB
+    MDB  P 3     1    1  - {kb kb gb gb}          MDA
+    R9A  R 0.625 150  0  6 {xa ya vss}            R9B
+    R9B  R 0.625 150  0  6 {xb yb vss}            R9A
+    M9A  P 1.25  2    1  - {net1 inn ya ya}       M9B
+    M9B  P 1.25  2    1  - {net2 inp yb yb}       M9A
+    M11A P 2.5   4    1  - {s1 ga vdd vdd}        M11D
+    M11B P 2.5   4    1  - {s1 gb vdd vdd}        M11C
+    M11C P 2.5   4    1  - {s2 ga vdd vdd}        M11B
+    M11D P 2.5   4    1  - {s2 gb vdd vdd}        M11A
+    M12A P 2.5   4    1  - {nd ga vdd vdd}        M12B
+    M12B P 2.5   4    1  - {nd gb vdd vdd}        M12A
+    M14A N 7.5   16   1  - {d1 nd rsa vss}        M14B
+    M14B N 7.5   16   1  - {d2 nd rsb vss}        M14A
+    M13  N 7.5   16   1  - {nd nd rd vss}         -
+    R14A R 1.25  24   7  8 {rsa vss vss}          R14B
+    R14B R 1.25  24   7  8 {rsb vss vss}          R14A
+    R13  R 1.25  24   7  8 {rd vss vss}           -
+    MS9A N 1     0.13 1  - {net1 on vss vss}      MS9B
+    MS9B N 1     0.13 1  - {net2 on vss vss}      MS9A
+    MG1  P 1     0.13 1  - {ga on vdd vdd}        MG2
+    MG2  P 1     0.13 1  - {gb on vdd vdd}        MG1
+    CT1  P 7     5.6  1  - {c1 ibias vdd vdd}     CT2
+    CT2  P 7     5.6  1  - {c2 ibias vdd vdd}     CT1
+    MC1  P 5     1    1  - {cy senp c1 c1}        MC3
+    MC2  P 5     1    1  - {cx vcm c1 c1}         MC4
+    MC3  P 5     1    1  - {cy senn c2 c2}        MC1
+    MC4  P 5     1    1  - {cx vcm c2 c2}         MC2
+    MDY  N 0.94  2    1  - {cy cy ry vss}         -
+    MDX  N 0.94  2    1  - {cx cx rx vss}         -
+    RDY  R 0.625 25   7  8 {ry vss vss}           -
+    RDX  R 0.625 25   7  8 {rx vss vss}           -
+}
+
+# The nets of the two halves, each with its mirror image.
+set pairs {
+    inp inn  outn outp  senp senn  d1 d2  s1 s2  l1 l2  rl1 rl2  rs1 rs2  rf1 rf2
+    xa xb  ka kb  ga gb  ya yb  net1 net2  rsa rsb  c1 c2
+}
+
+# ---------------------------------------------------------------------------
+# ROWS, bottom to top. Each row is centred on the axis and holds, from its
+# outer end to the axis, elements of the left half; the mirror gives the right.
+#   pair A B        A and its partner B alternate (A B A B ...), one part each
+#   single X        a shared device: half its parts each side, an odd one on the axis
+#   wells A B       as pair, but each part in a well and ring of its own body
+#   wells A B half  the first half of the parts (the second with "wells B A half")
+# A row of pairs and singles has one ring (vdd for PMOS, vss for NMOS and rppd)
+# and a dummy at each end. Its tracks are listed bottom to top: the nets on one
+# line share a height, the left net in the left half and its mirror in the right;
+# "vss*" is a shield that runs as far as the tracks beside it; "RS1~" are the
+# links between the parts of RS1. Options: dummyl (L of the end dummies, um),
+# shift (the tracks moved up by this many half pitches).
+
+set rows {
+    {R {pair RS1 RS2} {pair R9A R9B} {pair RD1 RD2}} {
+        tracks {{vss} {RS1~} {RS2~} {R9A~} {R9B~} {RD1~} {RD2~} {rs1 rs2} {xa xb} {ya} {yb} {s1 s2} {sm} {vss}}
+    }
+    {R {pair RL1 RL2} {pair RF1 RF2} {pair R14A R14B} {single R13}} {
+        tracks {{vss} {RL1~} {RL2~} {RF1~} {RF2~} {R14A~} {R14B~} {R13~} {vdd} {rl1 rl2} {rf1 rf2} {rsa rsb} {rd} {vss}}
+    }
+    {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX}} {
+        tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
+    }
+    {N {pair M14A M14B} {single M13}} {
+        dummyl 2
+        tracks {{vss} {d1} {rsa} {nd} {rd} {rsb} {d2} {vss}}
+    }
+    {N {pair MS1 MS2} {pair MF1 MF2}} {
+        tracks {{vss} {rs1} {d1} {nb} {vss*} {cx} {rf1 rf2} {d2} {rs2} {vss}}
+    }
+    {N {pair MK1 MK2} {pair M7A M7B} {single MN7}} {
+        tracks {{vss} {outn} {d1} {ka} {ncas} {n7} {kb} {d2} {outp} {vss}}
+    }
+    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}} {
+        dummyl 1
+        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
+    }
+    {P {pair M10A M10B} {pair M12A M12B} {single MPC} {single MP7} {single MPL} {single MPQ}} {
+        tracks {{vdd} {xa} {ga} {nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq} {gb} {xb} {vdd}}
+    }
+    {P {pair MHA MHB} {pair CT1 CT2} {single MPB} {single MPN}} {
+        tracks {{vdd} {ga} {c1} {nb} {vss*} {ibias} {vss*} {c2} {gb} {vdd}}
+    }
+    {P {pair ML1 ML2} {pair MT1 MT2}} {
+        tracks {{vdd} {l1} {rl1} {s1} {vss*} {ibias} {vss*} {pl} {s2} {rl2} {l2} {vdd}}
+    }
+    {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1}} {
+        tracks {{vdd} {outn} {l1} {s1} {ga} {pcas} {vss*} {on} {vss*} {gb} {s2} {l2} {outp} {vdd}}
+    }
+    {P {pair MG1 MG2} {single MPD}} {
+        shift -1 dummyl 1
+        tracks {{vss*} {ga gb} {vss*} {ibias} {vdd} {vss*} {on} {vss*}}
+    }
+    {P {wells M1 M2 half} {wells M8A M8B}} {
+        tracks {{s1} {d1} {inp} {ka} {xa} {xb} {kb} {inn} {d2} {s2}}
+    }
+    {P {wells M2 M1 half} {wells MDA MDB}} {
+        tracks {{s1} {d1} {inp} {ka} {ga} {gb} {kb} {inn} {d2} {s2}}
+    }
+    {P {wells {MC1 MC2} {MC3 MC4}} {wells M9A M9B}} {
+        tracks {{c1} {cy} {senp} {ya} {inn} {vss*} {vcm} {vss*} {inp} {yb} {net1 net2} {senn} {cx} {c2}}
+    }
+}
+
+# Vertical trunks on Metal5 over the rows, from the axis outwards: the first on
+# the axis, each other one in the left half with its mirror in the right. Ports
+# run up to the top edge, so that edge reads, left to right,
+# inp outn senp ... vdd vss vcm vss ibias vss on vss ibias ... senn outp inn.
+set trunks {
+    on vss ibias vss vcm vss vdd
+    nb pl pcas ncas cx cy nd n7 sm rd rnb rnp rnq rpq rpl rnc ry rx
+    ga ka xa ya net1 c1 rs1 rsa rf1 rl1 l1 s1 d1 senp outn inp
+}
+set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
+
+# ---------------------------------------------------------------------------
+# RULES AND HELPERS. Coordinates are Magic internal units (5 nm).
 
 proc u {um} {return [expr {int(round($um*200.0))}]}
+
+set TRACK 120          ;# Metal4 track pitch, 0.6 um (tracks 0.3 um wide)
+set TRUNK 160          ;# Metal5 trunk pitch, 0.8 um (trunks 0.3 um wide)
+set GAP_MOS 84         ;# diffusion to diffusion between parts in one ring
+set GAP_RING_MOS 60    ;# device to ring
+set GAP_RING_RES 90    ;# rppd to ring (the kit's generator keeps 0.41 um)
+set RING 60            ;# ring width, 0.3 um
+set WELL 62            ;# NWell beyond an ntap ring
+set GAP_WELLS 380      ;# NWell to NWell of another net, 1.9 um (NW.b1 is 1.8)
 
 proc paint_box {layer x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
 
-# Pin labels and fixed box of a generator cell, read back from its saved file.
-proc readcell {g} {
-    set f [open $g.mag r]; set txt [read $f]; close $f
-    set pins {}; set bb {}
-    foreach line [split $txt \n] {
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 name]} {
-            dict set pins $name [list [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}]]
-        }
-        regexp {^string FIXED_BBOX (-?\d+ -?\d+ -?\d+ -?\d+)} $line -> bb
+set swap {}
+set half1 {}
+foreach {a b} $pairs {dict set swap $a $b; dict set swap $b $a; lappend half1 $a}
+proc mirror_net {n} {
+    global swap
+    if {[dict exists $swap $n]} {return [dict get $swap $n]}
+    return $n
+}
+
+foreach {name kind w l n seg nets partner} $devices {
+    set dev($name) [list $kind $w $l $n $seg $nets [expr {$partner eq "-" ? $name : $partner}]]
+}
+
+# Parts that the drawing splits a device into, and the finger width of each.
+proc parts {name} {
+    global dev
+    lassign $dev($name) kind w l n seg
+    if {$kind eq "R"} {
+        if {$seg % 2} {error "$name: SEG must be even"}
+        return [expr {$seg/2}]
     }
-    if {$bb eq ""} {error "$g has no fixed box"}
-    return [list $pins $bb]
+    if {$n >= 2} {return $n}
+    if {$w >= 2.0} {return 2}
+    return 1
+}
+proc finger_w {name} {
+    global dev
+    lassign $dev($name) kind w l n
+    return [expr {round($w/double([parts $name] > $n ? [parts $name] : $n)*200)/200.0}]
 }
 
 # Length of one of NSEG straight segments that together equal the kit's rppd of
@@ -56,364 +253,558 @@ proc seglen {w l b nseg} {
     return [expr {round($ls*200)/200.0}]
 }
 
-# Child point (x, y) of an instance placed at offset (ox, oy).
-proc at {ox oy x y} {
-    return [list [expr {$x + $ox}] [expr {$y + $oy}]]
-}
-
-proc addpin {inst name lay xy} {
-    global pin
-    lappend pin($inst,$name) [list {*}$xy $lay]
-}
-
-# Place one device with the lower left of its fixed box at (X, Y); return its right edge.
-#   {NAME P|N W_FINGER L NF}           a MOS; dummies are devices like any other
-#   {NAME R W L B NSEG [PART]}         an rppd of B bends drawn as NSEG straight
-#                                      segments (PART of them here), a dummy each end
-proc place {x y spec} {
-    global top ext
-    lassign $spec inst kind
-    if {$kind eq "R"} {
-        lassign $spec inst kind w l b nseg part
-        if {$part eq ""} {set part $nseg}
-        set params [list w $w l [seglen $w $l $b $nseg] nx [expr {$part + 2}] bar 0 guard 1 viagl 1]
-        set type rppd
-    } else {
-        lassign $spec inst kind w l nf
-        # a finger under 0.9 um has drain and source strips below the Metal2 area
-        # (M2.d): they get flags to the sides, and the ring its via at a corner
-        set narrow [expr {$w < 0.9}]
-        set params [list w $w l $l nf $nf guard 1 viagl [expr {!$narrow}]]
-        set type [expr {$kind eq "P" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    }
+# A generator cell, made once for each set of parameters, with what the
+# wiring needs of it read back from its saved file: the box of its shapes (wells
+# left out), the x of its source/drain strips and their via range, the x of its
+# gates and the heights of their top and bottom contacts, or its rppd heads.
+proc makecell {type params} {
+    global cellcache top
+    set key "$type $params"
+    if {[info exists cellcache($key)]} {return $cellcache($key)}
     set g [magic::gencell_makecell sg13g2::$type {*}$params]
     load $g; save $g; load $top
-    lassign [readcell $g] d bb
-    lassign $bb bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]; set oy [expr {$y - $by1}]
-    box values 0 0 0 0
-    getcell $g child 0 0 parent $ox $oy
-    identify $inst
-    set ext($inst) [list $x $y [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
-    if {$kind eq "R"} {
-        # segments in series, joined by Metal2 at the bottom and top in turn, so
-        # that both ends are at the top; the end segments are dummies tied to the ring
-        for {set k 1} {$k < $part} {incr k} {
-            set e [expr {$k % 2 ? "R2" : "R1"}]
-            lassign [dict get $d ${e}_$k] xa ya
-            lassign [dict get $d ${e}_[expr {$k + 1}]] xb
-            paint_box metal2 {*}[at $ox $oy [expr {$xa - 49}] [expr {$ya - 37}]] {*}[at $ox $oy [expr {$xb + 49}] [expr {$ya + 37}]]
+    set f [open $g.mag r]; set txt [read $f]; close $f
+    set layer ""; set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    set labels {}; set v1 {}
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            if {$layer in {nwell pwell checkpaint}} continue
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+            if {$layer eq "via1"} {lappend v1 [list $a $b $c $d]}
         }
-        addpin $inst R1 m3 [at $ox $oy {*}[dict get $d R1_1]]
-        addpin $inst R2 m3 [at $ox $oy {*}[dict get $d R1_$part]]
-        foreach k [list 0 [expr {$part + 1}]] side [list $bx1 $bx2] {
-            foreach e {R1 R2} {
-                lassign [dict get $d ${e}_$k] xa ya
-                paint_box metal1 {*}[at $ox $oy $xa [expr {$ya - 28}]] {*}[at $ox $oy $side [expr {$ya + 28}]]
-            }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> a b c d name]} {
+            dict set labels $name [list [expr {($a+$c)/2}] [expr {($b+$d)/2}]]
         }
-    } else {
+    }
+    set info [dict create name $g bbox [list $x1 $y1 $x2 $y2] labels $labels]
+    if {$type ne "rppd"} {
+        set nf [dict get $params nf]
         if {$nf == 1} {
-            set sd [list D [dict get $d D] S [dict get $d S]]
-            set gates [list [dict get $d G]]
+            set strips [list [lindex [dict get $labels D] 0] [lindex [dict get $labels S] 0]]
+            set gates [list [dict get $labels G]]
         } else {
-            # the last strip carries no label: it follows at the finger pitch
-            lassign [dict get $d D0] x0 y0
-            set pitch [expr {[lindex [dict get $d S1] 0] - $x0}]
-            set sd {}; set gates {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend sd [expr {$k % 2 ? "S" : "D"}] [list [expr {$x0 + $k*$pitch}] $y0]
-            }
-            for {set k 0} {$k < $nf} {incr k} {lappend gates [dict get $d G$k]}
+            set x0 [lindex [dict get $labels D0] 0]
+            set pitch [expr {[lindex [dict get $labels S1] 0] - $x0}]
+            set strips {}; set gates {}
+            for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x0 + $k*$pitch}]}
+            for {set k 0} {$k < $nf} {incr k} {lappend gates [dict get $labels G$k]}
         }
-        foreach {n p} $sd {addpin $inst $n m3 [at $ox $oy {*}$p]}
-        if {$narrow} {
-            foreach {n p} $sd side {-1 1} {
-                lassign $p sx sy
-                paint_box metal2 {*}[at $ox $oy $sx [expr {$sy - 50}]] {*}[at $ox $oy [expr {$sx + $side*120}] [expr {$sy + 50}]]
-            }
-            paint_box metal1 {*}[at $ox $oy [expr {$bx1 - 50}] [expr {$by2 - 50}]] {*}[at $ox $oy [expr {$bx1 + 16}] [expr {$by2 + 16}]]
-            paint_box via1 {*}[at $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 40}]] {*}[at $ox $oy [expr {$bx1}] [expr {$by2}]]
-            paint_box metal2 {*}[at $ox $oy [expr {$bx1 - 40}] [expr {$by2 - 50}]] {*}[at $ox $oy [expr {$bx1}] [expr {$by2}]]
-            addpin $inst B m2 [at $ox $oy [expr {$bx1 - 20}] [expr {$by2 - 20}]]
+        dict set info strips $strips
+        # Via2 centres on a strip stay 0.125 um inside its Via1
+        set vhi 0
+        set sx [lindex $strips 0]
+        foreach v $v1 {
+            lassign $v a b c d
+            if {$a <= $sx && $c >= $sx} {set vhi [expr {max($vhi, $d)}]}
         }
-        foreach p $gates {
-            addpin $inst G m2 [at $ox $oy {*}$p]
-            # a short gate's unused bottom contact is below the Metal2 area (M2.d): lengthen it
-            if {$l < 0.5} {
-                lassign $p gx gy
-                paint_box metal2 {*}[at $ox $oy [expr {$gx - 20}] [expr {-$gy + 20}]] {*}[at $ox $oy [expr {$gx + 20}] [expr {-$gy - 160}]]
-            }
-        }
+        dict set info sdy [expr {$vhi - 25}]
+        dict set info gates $gates
+        dict set info l [dict get $params l]
+        dict set info w [dict get $params w]
     }
-    if {$kind eq "R" || !$narrow} {addpin $inst B m2 [at $ox $oy $bx1 [expr {($by1 + $by2)/2}]]}
-    return [lindex $ext($inst) 2]
+    set cellcache($key) $info
+    return $info
 }
 
-# A row of devices left to right from x = 0 at Y, GAP um apart; {space UM} adds room.
-proc row {r y gap specs} {
-    global rowof
-    set x 0
-    foreach s $specs {
-        if {[lindex $s 0] eq "space"} {set x [expr {$x + [u [lindex $s 1]]}]; continue}
-        set x [expr {[place $x $y $s] + [u $gap]}]
-        set rowof([lindex $s 0]) $r
-    }
-}
+# ---------------------------------------------------------------------------
+# PLACEMENT
 
-# The channel above row R: a Metal4 track for each net with pins in the row, the
-# nets in LAST on top (the gates of 0.13 um devices, whose Metal3 landing would
-# touch their own drain and source risers below it). Returns the next row's y.
-proc channel {r last} {
-    global conn rowof pin ext tracks
-    set top [expr {-1 << 40}]
-    foreach i [array names rowof] {
-        if {$rowof($i) == $r} {set top [expr {max($top, [lindex $ext($i) 3])}]}
-    }
-    set here {}
-    foreach n [dict keys $conn] {
-        foreach p [dict get $conn $n] {
-            lassign [split $p .] i
-            if {[info exists rowof($i)] && $rowof($i) == $r} {lappend here $n; break}
+# The items of a row's left half, outer end first; each item is a list of
+# devices that sit side by side (in one well for "wells").
+proc expand {elements} {
+    global dev
+    set items {}; set centre {}
+    foreach e $elements {
+        lassign $e what a b opt
+        switch $what {
+            pair - wells {
+                set n [parts [lindex $a 0]]
+                if {$opt eq "half"} {set n [expr {$n/2}]}
+                for {set k 0} {$k < $n} {incr k} {lappend items [expr {$k % 2 ? $b : $a}]}
+            }
+            single {
+                set n [parts $a]
+                for {set k 0} {$k < $n/2} {incr k} {lappend items [list $a]}
+                if {$n % 2} {lappend centre $a}
+            }
+            default {error "unknown element $e"}
         }
     }
-    set order {}
-    foreach n [sides $here] {if {$n ni $last} {lappend order $n}}
-    foreach n $here {if {$n in $last} {lappend order $n}}
-    set yt [expr {$top + [u 1.0]}]
-    foreach n $order {
-        set xs {}
-        foreach p [dict get $conn $n] {
-            lassign [split $p .] i pn
-            if {![info exists rowof($i)] || $rowof($i) != $r} continue
-            if {![info exists pin($i,$pn)]} {error "$i has no pin $pn"}
-            foreach q $pin($i,$pn) {
-                lassign $q x y lay
-                lappend xs $x
-                if {$lay eq "m3"} {
-                    paint_box metal3 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$yt + 30}]
-                    paint_box via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-                } else {
-                    paint_box metal2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$yt + 30}]
-                    paint_box metal3 [expr {$x - 20}] [expr {$yt - 80}] [expr {$x + 20}] [expr {$yt + 80}]
-                    paint_box via2 [expr {$x - 20}] [expr {$yt - 20}] [expr {$x + 20}] [expr {$yt + 20}]
+    return [list $items $centre]
+}
+
+# The cell of one part of a device: MOS of one finger width, or an rppd part.
+proc partcell {name {dummy 0} {dl ""}} {
+    global dev
+    lassign $dev($name) kind w l n seg
+    if {$kind eq "R"} {
+        set ls [seglen $w $l $n $seg]
+        return [makecell rppd [list w $w l $ls nx [expr {$dummy ? 1 : 2}] bar 0 guard 0]]
+    }
+    set p [parts $name]
+    set nf [expr {$n >= $p ? $n/$p : 1}]
+    if {$dummy} {set nf 1}
+    if {$dl ne ""} {set l $dl}
+    set type [expr {$kind eq "P" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    return [makecell $type [list w [finger_w $name] l $l nf $nf guard 0]]
+}
+
+set parts_drawn {}    ;# {row device cellinfo xc mirrored dummy}
+set rings {}          ;# {row kind bulk x1 y1 x2 y2} inner edges, relative to the row centre
+
+proc cellw {info} {lassign [dict get $info bbox] x1 y1 x2 y2; return [expr {$x2 - $x1}]}
+proc cellh {info} {lassign [dict get $info bbox] x1 y1 x2 y2; return [expr {max(-$y1, $y2)}]}
+
+# Place the parts of row R in x; return {halfheight of rings}.
+proc place_row {r kind elements opts} {
+    global parts_drawn rings GAP_MOS GAP_RING_MOS GAP_RING_RES RING WELL GAP_WELLS dev
+    lassign [expand $elements] items centre
+    set wells [expr {[lindex $elements 0 0] eq "wells"}]
+    set gap $GAP_MOS
+    if {$kind eq "R"} {
+        # the generator's own space between segments, the widest of the row's
+        set gap 0
+        foreach item $items {
+            set info [partcell [lindex $item 0]]
+            set lb [dict get $info labels]
+            set pitch [expr {[lindex [dict get $lb R1_1] 0] - [lindex [dict get $lb R1_0] 0]}]
+            lassign [dict get $info bbox] x1 y1 x2 y2
+            set gap [expr {max($gap, 2*$pitch - ($x2 - $x1))}]
+        }
+    }
+    set ringgap [expr {$kind eq "R" ? $GAP_RING_RES : $GAP_RING_MOS}]
+    set dl [expr {[dict exists $opts dummyl] ? [dict get $opts dummyl] : ""}]
+    # centre block, left to right
+    set cw 0
+    set cinfo {}
+    foreach c $centre {
+        set info [partcell $c]
+        lappend cinfo $c $info
+        set cw [expr {$cw + [cellw $info] + $gap}]
+    }
+    set x [expr {$cw > 0 ? -($cw - $gap)/2 : 0}]
+    set hh 0
+    foreach {c info} $cinfo {
+        set w [cellw $info]
+        lappend parts_drawn [list $r $c $info [expr {$x + $w/2}] 0 0]
+        set hh [expr {max($hh, [cellh $info])}]
+        set x [expr {$x + $w + $gap}]
+    }
+    # left half from the axis outwards
+    set xr [expr {$cw > 0 ? -($cw - $gap)/2 - $gap : -$gap/2}]
+    if {$wells} {set xr [expr {-$GAP_WELLS/2 - $WELL - $RING - $ringgap}]}
+    set placed {}
+    foreach item [lreverse $items] {
+        set x0 $xr
+        foreach d [lreverse $item] {
+            set info [partcell $d]
+            set w [cellw $info]
+            lappend placed [list $d $info [expr {$xr - $w/2}] 0]
+            set hh [expr {max($hh, [cellh $info])}]
+            set xr [expr {$xr - $w - $gap}]
+        }
+        if {$wells} {
+            set wx1 [expr {$xr + $gap}]
+            set bulk [lindex $dev([lindex $item 0]) 5 3]
+            lappend rings [list $r $kind $bulk [expr {$wx1 - $ringgap}] [expr {$x0 + $ringgap}] 1]
+            set xr [expr {$wx1 - $ringgap - $RING - $WELL - $GAP_WELLS - $WELL - $RING - $ringgap}]
+        }
+    }
+    if {!$wells} {
+        # end dummies, of the outermost part's size
+        set d [lindex $items 0 0]
+        set info [partcell $d 1 $dl]
+        set w [cellw $info]
+        lappend placed [list $d $info [expr {$xr - $w/2}] 1]
+        set hh [expr {max($hh, [cellh $info])}]
+        set xr [expr {$xr - $w}]
+        set bulk [expr {$kind eq "P" ? "vdd" : "vss"}]
+        lappend rings [list $r $kind $bulk [expr {$xr - $ringgap}] [expr {-$xr + $ringgap}] 0]
+    }
+    foreach p $placed {
+        lassign $p d info xc dummy
+        lappend parts_drawn [list $r $d $info $xc 0 $dummy]
+        lappend parts_drawn [list $r [lindex $dev($d) 6] $info [expr {-$xc}] 1 $dummy]
+    }
+    if {$wells} {
+        foreach g [lsearch -all -inline -index 0 $rings $r] {
+            lassign $g rr k bulk x1 x2
+            lappend rings [list $r $k [mirror_net $bulk] [expr {-$x2}] [expr {-$x1}] 1]
+        }
+    }
+    return [expr {$hh + $ringgap}]
+}
+
+# ---------------------------------------------------------------------------
+# PINS of the parts in row R, with the row centre at YC:
+#   {net sd x lo hi l}     a source/drain strip, Metal2 from lo to hi
+#   {net gate x top bot l} a gate, contacts at top and bot
+#   {net head x top bot}   an rppd head at the top of a segment reaching down to bot
+#   {net ring x lo hi}     a ring side on Metal1
+proc make_pins {r yc} {
+    global parts_drawn dev pins top rings RING swap
+    set pins($r) {}
+    set chains {}
+    foreach p [lsearch -all -inline -index 0 $parts_drawn $r] {
+        lassign $p rr d info xc mirrored dummy
+        lassign $dev($d) kind w l n seg nets
+        set g [dict get $info name]
+        box values $xc $yc $xc $yc
+        getcell $g child 0 0 parent $xc $yc
+        if {$kind eq "R"} {
+            set lb [dict get $info labels]
+            if {$dummy} {
+                # tied to the ring beside it on Metal1, both heads
+                set ring [lsearch -inline -index 0 $rings $r]
+                set side [expr {$xc < 0 ? [lindex $ring 3] : [lindex $ring 4]}]
+                foreach e {R1 R2} {
+                    lassign [dict get $lb $e] hx hy
+                    paint_box metal1 [expr {$xc + $hx}] [expr {$yc + $hy - 28}] $side [expr {$yc + $hy + 28}]
                 }
-                paint_box via3 [expr {$x - 20}] [expr {$yt - 20}] [expr {$x + 20}] [expr {$yt + 20}]
+                continue
             }
-        }
-        lappend tracks($n) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        set yt [expr {$yt + [u 0.9]}]
-    }
-    # 4 um at least between rows keeps wells of different nets 1.8 um apart (NW.b1)
-    return [expr {max($yt + [u 0.6], $top + [u 4.0])}]
-}
-
-# Nets of the two halves of the differential circuit, in the order that keeps
-# the two members of a pair apart: half 1, the rest (supplies among them), half 2.
-# Side by side, a pair's tracks or spines would add tens of fF between them.
-set half1 {inp s1 rd1 d1 rs1 rf1 l1 rl1 outn xa ka ga ya net1 rsa c1 senp}
-set half2 {inn s2 rd2 d2 rs2 rf2 l2 rl2 outp xb kb gb yb net2 rsb c2 senn}
-proc sides {nets} {
-    global half1 half2
-    set a {}; set m {}; set b {}
-    foreach n $nets {
-        if {$n in $half1} {lappend a $n} elseif {$n in $half2} {lappend b $n} else {lappend m $n}
-    }
-    return [concat $a $m $b]
-}
-
-# Tracks end at the net's spine; a net on one track only and no port needs none.
-proc spines {xs ports} {
-    global tracks
-    foreach n [sides [lsort [array names tracks]]] {
-        set ts $tracks($n)
-        if {[llength $ts] == 1 && $n ni $ports} {
-            lassign [lindex $ts 0] yt x1 x2
-            paint_box metal4 [expr {$x1 - 30}] [expr {$yt - 30}] [expr {$x2 + 30}] [expr {$yt + 30}]
+            lassign [dict get $lb R1_0] xa ya
+            lassign [dict get $lb R1_1] xb
+            lassign [dict get $lb R2_0] xa2 yb
+            paint_box metal2 [expr {$xc + $xa - 49}] [expr {$yc + $yb - 37}] [expr {$xc + $xb + 49}] [expr {$yc + $yb + 37}]
+            dict lappend chains $d [list [expr {$xc + $xa}] [expr {$xc + $xb}] [expr {$yc + $ya}] [expr {$yc + $yb + 200}]]
             continue
         }
-        set ys {}
-        foreach t $ts {
-            lassign $t yt x1 x2
-            paint_box metal4 [expr {$x1 - 30}] [expr {$yt - 30}] [expr {$xs + 30}] [expr {$yt + 30}]
-            paint_box via4 [expr {$xs - 20}] [expr {$yt - 20}] [expr {$xs + 20}] [expr {$yt + 20}]
-            lappend ys $yt
+        if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
+        set l [dict get $info l]
+        lassign $nets nd ng ns
+        set strips [dict get $info strips]
+        set sdy [dict get $info sdy]
+        set k 0
+        set last [expr {[llength $strips] - 1}]
+        foreach sx $strips {
+            # a strip of a finger under 0.9 um is under the Metal2 area (M2.d): a flag outwards
+            if {[dict get $info w] < 0.9} {
+                set fx [expr {$xc + $sx + ($sx < 0 ? -60 : 60)}]
+                paint_box metal2 [expr {$xc + $sx}] [expr {$yc - $sdy - 25}] $fx [expr {$yc + $sdy + 25}]
+            }
+            set kk [expr {$mirrored ? $last - $k : $k}]
+            set net [expr {$kk % 2 ? $ns : $nd}]
+            lappend pins($r) [list $net sd [expr {$xc + $sx}] [expr {$yc - $sdy}] [expr {$yc + $sdy}] $l]
+            incr k
         }
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + [u 0.5])}]
-        paint_box metal5 [expr {$xs - 30}] [expr {$y1 - 30}] [expr {$xs + 30}] [expr {$y2 + 30}]
-        if {$n in $ports} {
-            box values [expr {$xs - 30}] [expr {$y2 - 30}] [expr {$xs + 30}] [expr {$y2 + 30}]
-            label $n c metal5
-            port make
+        foreach gp [dict get $info gates] {
+            lassign $gp gx gy
+            # a short gate's contacts are under the Metal2 area (M2.d): lengthen them
+            if {$l < 0.5} {
+                set gx1 [expr {$xc + $gx}]
+                paint_box metal2 [expr {$gx1 - 20}] [expr {$yc + $gy - 20}] [expr {$gx1 + 20}] [expr {$yc + $gy + 160}]
+                paint_box metal2 [expr {$gx1 - 20}] [expr {$yc - $gy + 20}] [expr {$gx1 + 20}] [expr {$yc - $gy - 160}]
+            }
+            lappend pins($r) [list $ng gate [expr {$xc + $gx}] [expr {$yc + $gy}] [expr {$yc - $gy}] $l]
         }
-        set xs [expr {$xs + [u 1.2]}]
+    }
+    # each rppd: its parts in series from left to right, joined on link tracks
+    dict for {d segs} $chains {
+        lassign $dev($d) kind w l n seg nets partner
+        lassign $nets n1 n2
+        set segs [lsort -integer -index 0 $segs]
+        # a half's own end at its outer side: a left-half net at the left end,
+        # a right-half net at the right end
+        global half1
+        set reverse [expr {($n2 in $half1 && $n1 ni $half1) || ([dict exists $swap $n1] && $n1 ni $half1)}]
+        set m [llength $segs]
+        for {set k 0} {$k < $m} {incr k} {
+            lassign [lindex $segs $k] xa xb ytop ybot
+            set left [expr {$k == 0 ? ($reverse ? $n2 : $n1) : "$d~$k"}]
+            set right [expr {$k == $m - 1 ? ($reverse ? $n1 : $n2) : "$d~[expr {$k + 1}]"}]
+            lappend pins($r) [list $left head $xa $ytop $ybot] [list $right head $xb $ytop $ybot]
+        }
+    }
+    foreach g [lsearch -all -inline -index 0 $rings $r] {
+        lassign $g rr kind bulk x1 x2 own
+        global ringy
+        lassign $ringy($r) y1 y2
+        set lo [expr {$yc + $y1 + 80}]; set hi [expr {$yc + $y2 - 80}]
+        lappend pins($r) [list $bulk ring [expr {$x1 - $RING/2}] $lo $hi] [list $bulk ring [expr {$x2 + $RING/2}] $lo $hi]
+    }
+}
+
+# Rings: diffusion tap, contacts, Metal1, and the NWell of a PMOS ring.
+proc draw_rings {r yc eb et} {
+    global rings ringy RING WELL
+    lassign $ringy($r) ry1 ry2
+    foreach g [lsearch -all -inline -index 0 $rings $r] {
+        lassign $g rr kind bulk x1 x2 own
+        set y1 [expr {$yc + $ry1}]; set y2 [expr {$yc + $ry2}]
+        set X1 [expr {$x1 - $RING}]; set X2 [expr {$x2 + $RING}]
+        set Y1 [expr {$y1 - $RING}]; set Y2 [expr {$y2 + $RING}]
+        if {$kind eq "P"} {
+            set diff nsubdiff; set cont nsubdiffcont
+            # a vdd well runs to the row's edges, so that it joins the next row's
+            if {$own} {
+                paint_box nwell [expr {$X1 - $WELL}] [expr {$Y1 - $WELL}] [expr {$X2 + $WELL}] [expr {$Y2 + $WELL}]
+            } else {
+                paint_box nwell [expr {$X1 - $WELL}] [expr {$yc - $eb - 50}] [expr {$X2 + $WELL}] [expr {$yc + $et + 50}]
+            }
+        } else {
+            set diff psubdiff; set cont psubdiffcont
+            paint_box pwell [expr {$X1 - $WELL}] [expr {$Y1 - $WELL}] [expr {$X2 + $WELL}] [expr {$Y2 + $WELL}]
+        }
+        foreach {a b c d} [list $X1 $Y1 $X2 $y1  $X1 $y2 $X2 $Y2  $X1 $y1 $x1 $y2  $x2 $y1 $X2 $y2] {
+            paint_box $diff $a $b $c $d
+        }
+        set m 14; set e 92
+        paint_box $cont [expr {$X1 + $e}] [expr {$Y1 + $m}] [expr {$X2 - $e}] [expr {$Y1 + $m + 32}]
+        paint_box $cont [expr {$X1 + $e}] [expr {$Y2 - $m - 32}] [expr {$X2 - $e}] [expr {$Y2 - $m}]
+        paint_box $cont [expr {$X1 + $m}] [expr {$Y1 + $e}] [expr {$X1 + $m + 32}] [expr {$Y2 - $e}]
+        paint_box $cont [expr {$X2 - $m - 32}] [expr {$Y1 + $e}] [expr {$X2 - $m}] [expr {$Y2 - $e}]
+        foreach {a b c d} [list $X1 $Y1 $X2 $y1  $X1 $y2 $X2 $Y2  $X1 $y1 $x1 $y2  $x2 $y1 $X2 $y2] {
+            paint_box metal1 $a $b $c $d
+        }
     }
 }
 
 # ---------------------------------------------------------------------------
-# CONNECTIONS, from the schematics of benga_ota, benga_adabias (inside it: pb is
-# ibias, fa/fb are ga/gb, tp/tn are s1/s2, sp/sn are d1/d2) and benga_cmfb.
-# A MOS is "drain gate source body", an rppd "end end body". Split devices and
-# dummies are listed with their parts.
+# WIRING. A pin reaches a track at height Y through Via2 and Via3: strips
+# directly where their Metal2 is, else by a Metal3 riser; gates by Metal2 from a
+# contact (over the channel only when L is 0.5 um or more, so that it keeps away
+# from the strips); rppd heads by Metal2 down over their segment; ring sides
+# through Via1.
 
-set devices {
-    MPB    {ibias ibias vdd vdd}
-    MPD    {ibias on vdd vdd}
-    MPN    {nb ibias vdd vdd}
-    MNB    {nb nb rnb vss}          RNB  {rnb vss vss}
-    MNP    {pl nb rnp vss}          RNP  {rnp vss vss}
-    MPL    {pl pl rpl vdd}          RPL  {vdd rpl vss}
-    MNQ    {pcas nb rnq vss}        RNQ  {rnq vss vss}
-    MPQ    {pcas pcas rpq vdd}      RPQ  {vdd rpq vss}
-    MPC    {ncas ibias vdd vdd}
-    MNC    {ncas ncas rnc vss}      RNC  {rnc vss vss}
-    ML1a   {l1 pl rl1 vdd}          ML1b {l1 pl rl1 vdd}      RL1 {vdd rl1 vss}
-    ML2a   {l2 pl rl2 vdd}          ML2b {l2 pl rl2 vdd}      RL2 {vdd rl2 vss}
-    MQ1a   {outn pcas l1 vdd}       MQ1b {outn pcas l1 vdd}
-    MQ2a   {outp pcas l2 vdd}       MQ2b {outp pcas l2 vdd}
-    MK1a   {outn ncas d1 vss}       MK1b {outn ncas d1 vss}
-    MK2a   {outp ncas d2 vss}       MK2b {outp ncas d2 vss}
-    MS1a   {d1 nb rs1 vss}          MS1b {d1 nb rs1 vss}      RS1 {rs1 vss vss}
-    MS2a   {d2 nb rs2 vss}          MS2b {d2 nb rs2 vss}      RS2 {rs2 vss vss}
-    MF1    {d1 cx rf1 vss}          RF1  {rf1 vss vss}
-    MF2    {d2 cx rf2 vss}          RF2  {rf2 vss vss}
-    MT1a   {s1 ibias vdd vdd}       MT1b {s1 ibias vdd vdd}
-    MT2a   {s2 ibias vdd vdd}       MT2b {s2 ibias vdd vdd}
-    M1a    {d1 inp s1 s1}           M1b  {d1 inp s1 s1}
-    M2a    {d2 inn s2 s2}           M2b  {d2 inn s2 s2}
-    RD1a   {s1 rd1 vss}             RD1b {rd1 sm vss}
-    RD2a   {sm rd2 vss}             RD2b {rd2 s2 vss}
-    MPU1   {outp on vdd vdd}        MPU2 {outn on vdd vdd}
-    M10A   {xa ga vdd vdd}          M10B {xb gb vdd vdd}
-    M8A    {ka inp xa xa}           M8B  {kb inn xb xb}
-    MP7    {n7 ibias vdd vdd}       MN7  {n7 n7 vss vss}
-    M7A    {ka n7 vss vss}          M7B  {kb n7 vss vss}
-    MHA    {ga ibias vdd vdd}       MHB  {gb ibias vdd vdd}
-    MDA    {ka ka ga ga}            MDB  {kb kb gb gb}
-    R9A    {xa ya vss}              R9B  {xb yb vss}
-    M9A    {net1 inn ya ya}         M9B  {net2 inp yb yb}
-    M11A   {s1 ga vdd vdd}          M11B {s1 gb vdd vdd}
-    M11C   {s2 ga vdd vdd}          M11D {s2 gb vdd vdd}
-    M12A   {nd ga vdd vdd}          M12B {nd gb vdd vdd}
-    M14A   {d1 nd rsa vss}          M13  {nd nd rd vss}       M14B {d2 nd rsb vss}
-    R14A   {rsa vss vss}            R13  {rd vss vss}         R14B {rsb vss vss}
-    MS9A   {net1 on vss vss}        MS9B {net2 on vss vss}
-    MG1    {ga on vdd vdd}          MG2  {gb on vdd vdd}
-    CT1    {c1 ibias vdd vdd}       CT2  {c2 ibias vdd vdd}
-    MC1    {cy senp c1 c1}          MC2  {cx vcm c1 c1}
-    MC4    {cx vcm c2 c2}           MC3  {cy senn c2 c2}
-    MDY    {cy cy ry vss}           MDX  {cx cx rx vss}
-    RDY    {ry vss vss}             RDX  {rx vss vss}
+proc via23 {x y {v2 1}} {
+    paint_box metal3 [expr {$x - 20}] [expr {$y - 75}] [expr {$x + 20}] [expr {$y + 75}]
+    if {$v2} {paint_box via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]}
+    paint_box via3 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
-foreach i {DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12} {lappend devices $i {vdd vdd vdd vdd}}
-foreach i {DN1 DN2 DN3 DN4 DN5 DN6} {lappend devices $i {vss vss vss vss}}
 
-set conn [dict create]
-foreach {i nets} $devices {
-    set names [expr {[string index $i 0] eq "R" ? {R1 R2 B} : {D G S B}}]
-    foreach n $nets p $names {dict lappend conn $n $i.$p}
+proc connect {pin y where} {
+    lassign $pin net type x a b l
+    switch $type {
+        sd {
+            if {$y >= $a && $y <= $b} {
+                via23 $x $y
+            } elseif {$y > $b} {
+                if {$l < 0.5} {error "$where: $net on a short device's strip at x $x must run below it"}
+                paint_box via2 [expr {$x - 20}] [expr {$b - 20}] [expr {$x + 20}] [expr {$b + 20}]
+                paint_box metal3 [expr {$x - 20}] [expr {$b - 30}] [expr {$x + 20}] [expr {$y + 30}]
+                via23 $x $y 0
+            } else {
+                paint_box via2 [expr {$x - 20}] [expr {$a - 20}] [expr {$x + 20}] [expr {$a + 20}]
+                paint_box metal3 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$a + 30}]
+                via23 $x $y 0
+            }
+        }
+        gate {
+            if {$y >= $a} {
+                paint_box metal2 [expr {$x - 20}] $a [expr {$x + 20}] [expr {$y + 30}]
+            } elseif {$y <= $b} {
+                if {$l < 0.5} {error "$where: the gate of $net on a short device at x $x must run up"}
+                paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $b
+            } else {
+                if {$l < 0.5} {error "$where: the gate track of $net crosses a short device at x $x"}
+                paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $a
+            }
+            via23 $x $y
+        }
+        head {
+            if {$y > $a - 100 || $y < $b} {error "$where: track of $net at $y is off the rppd at x $x"}
+            paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $a
+            via23 $x $y
+        }
+        ring {
+            global ringm2
+            set yv [expr {min(max($y, $a), $b)}]
+            lappend ringm2($where,$x) [expr {min($y, $yv) - 75}] [expr {max($y, $yv) + 75}]
+            paint_box via1 [expr {$x - 20}] [expr {$yv - 20}] [expr {$x + 20}] [expr {$yv + 20}]
+            paint_box metal2 [expr {$x - 20}] [expr {min($y, $yv) - 75}] [expr {$x + 20}] [expr {max($y, $yv) + 75}]
+            via23 $x $y
+        }
+    }
+}
+
+proc trunk_x {net} {
+    global trunks TRUNK
+    set xs {}
+    set k 0
+    foreach t $trunks {
+        if {$k == 0} {
+            if {$t eq $net} {lappend xs 0}
+        } else {
+            if {$t eq $net} {lappend xs [expr {-$k*$TRUNK}]}
+            if {[mirror_net $t] eq $net} {lappend xs [expr {$k*$TRUNK}]}
+        }
+        incr k
+    }
+    return $xs
+}
+
+# The tracks of row R: spans first (shields last), then Metal4 and the vias.
+proc draw_tracks {r yc list shift} {
+    global pins TRACK trunkys
+    set n [llength $list]
+    set spans {}
+    set i 0
+    foreach entry $list {
+        set y [expr {$yc + ($i*2 - ($n - 1) + $shift)*$TRACK/2}]
+        foreach net $entry {
+            set shield [string match {*\*} $net]
+            set net [string trimright $net *]
+            set groups {}
+            if {[string match {*~} $net]} {
+                foreach p $pins($r) {
+                    if {[string match "$net*" [lindex $p 0]]} {dict lappend groups [lindex $p 0] $p}
+                }
+                if {![dict size $groups]} {error "row $r: no links $net"}
+            } else {
+                set ps [lsearch -all -inline -exact -index 0 $pins($r) $net]
+                # a shield ties only to rings and trunks
+                if {$shield} {set ps [lsearch -all -inline -exact -index 1 $ps ring]}
+                dict set groups $net $ps
+            }
+            dict for {nn ps} $groups {
+                set xs [trunk_x $nn]
+                foreach p $ps {lappend xs [lindex $p 2]}
+                if {![llength $xs]} {error "row $r: track $nn reaches nothing"}
+                lappend spans [list $i $y $nn [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $shield $ps]
+            }
+        }
+        incr i
+    }
+    # shields run as far as their neighbours
+    set out {}
+    foreach s $spans {
+        lassign $s i y nn x1 x2 shield ps
+        if {$shield} {
+            foreach t $spans {
+                if {abs([lindex $t 0] - $i) == 1} {
+                    set x1 [expr {min($x1, [lindex $t 3])}]; set x2 [expr {max($x2, [lindex $t 4])}]
+                }
+            }
+        }
+        lappend out [list $i $y $nn $x1 $x2 $ps]
+    }
+    foreach s $out {
+        lassign $s i y nn x1 x2 ps
+        foreach t $out {
+            lassign $t j yy mm a b
+            if {$j == $i && $mm ne $nn && $a <= $x2 + 120 && $b >= $x1 - 120} {
+                error "row $r: tracks $nn and $mm overlap at track $i"
+            }
+        }
+        paint_box metal4 [expr {$x1 - 30}] [expr {$y - 30}] [expr {$x2 + 30}] [expr {$y + 30}]
+        foreach p $ps {connect $p $y "row $r"}
+        foreach xt [trunk_x $nn] {
+            paint_box via4 [expr {$xt - 20}] [expr {$y - 20}] [expr {$xt + 20}] [expr {$y + 20}]
+            lappend trunkys($nn,$xt) $y
+        }
+    }
+    # every net with a pin here has a track here
+    set have {}
+    foreach s $out {lappend have [lindex $s 2]}
+    foreach p $pins($r) {
+        if {[lindex $p 0] ni $have} {error "row $r: net [lindex $p 0] has no track"}
+    }
+    return [list [expr {$yc + (-($n - 1) + $shift)*$TRACK/2 - 75}] [expr {$yc + (($n - 1) + $shift)*$TRACK/2 + 75}]]
 }
 
 # ---------------------------------------------------------------------------
-# PLACEMENT, bottom to top; each row is wired into the channel above it.
-# Rows of PMOS keep 3.2 um between rings, so that wells of different bodies
-# are 1.8 um apart (NW.b1).
+# BUILD: rows placed in x, stacked in y, then rings, pins and tracks.
 
+set r 0
+set rowinfo {}
+foreach {spec opts} $rows {
+    set kind [lindex $spec 0]
+    set hh [place_row $r $kind [lrange $spec 1 end] $opts]
+    set ringy($r) [list [expr {-$hh}] $hh]
+    set wells [expr {[lindex $spec 1 0] eq "wells"}]
+    set ntr [llength [dict get $opts tracks]]
+    set shift [expr {[dict exists $opts shift] ? [dict get $opts shift] : 0}]
+    set tb [expr {(-($ntr - 1) + $shift)*$TRACK/2 - 75}]
+    set tt [expr {(($ntr - 1) + $shift)*$TRACK/2 + 75}]
+    set well [expr {$kind eq "P" ? $WELL : 0}]
+    set eb [expr {max($hh + $RING + $well, -$tb)}]
+    set et [expr {max($hh + $RING + $well, $tt)}]
+    lappend rowinfo [list $r $kind $wells $eb $et $shift $opts]
+    incr r
+}
+
+# Space between rows: NWells of other nets 1.9 um apart, an NWell 0.6 um from
+# a substrate ring, other rows 0.6 um, vdd rows 0.5 um with their wells joined.
 set y 0
-
-# All resistors but the input pair's, in segments of about 100 um (75 um for the
-# followers' R9A/R9B), a dummy segment at each end of every array. Matched
-# resistors sit side by side: RS1/RS2 (fold sinks), RF1/RF2 (CMFB shares),
-# RL1/RL2 (loads), R14A/R13/R14B in the order of their devices, RDY/RDX, R9A/R9B;
-# then the bias branches' RNC, RPL, RNB, RNP, RNQ and RPQ.
-row 0 $y 1.5 {
-    {RS1 R 3.75 25 7 2} {RS2 R 3.75 25 7 2}
-    {RF1 R 0.625 25 15 4} {RF2 R 0.625 25 15 4}
-    {RL1 R 1.22 25 7 2} {RL2 R 1.22 25 7 2}
-    {R14A R 1.25 24 7 2} {R13 R 1.25 24 7 2} {R14B R 1.25 24 7 2}
-    {RDY R 0.625 25 7 2} {RDX R 0.625 25 7 2}
-    {R9A R 0.625 150 0 2} {R9B R 0.625 150 0 2}
-    {RNC R 0.625 25 23 6} {RPL R 0.625 25 15 4}
-    {RNB R 0.625 25 7 2} {RNP R 0.625 25 7 2} {RNQ R 0.625 25 7 2} {RPQ R 0.625 25 7 2}
+set prev ""
+foreach ri $rowinfo {
+    lassign $ri r kind wells eb et
+    if {$prev eq ""} {
+        set gap 0
+    } else {
+        lassign $prev pk pw
+        if {$wells || $pw} {set gap $GAP_WELLS} elseif {$kind eq "P" && $pk eq "P"} {set gap 100} else {set gap 120}
+    }
+    set yc($r) [expr {$y + $gap + $eb}]
+    set y [expr {$yc($r) + $et}]
+    set prev [list $kind $wells]
 }
-set y [channel 0 {}]
+set ytop [expr {$y + 120}]
 
-# Fold sinks MS1/MS2 common-centroid (A B B A, three fingers a half) with their
-# CMFB shares MF1/MF2 side by side at the centre; cascodes MK1/MK2 A B B A.
-row 1 $y 1.5 {
-    {DN1 N 1.875 4 1} {MS1a N 1.875 4 3} {MS2a N 1.875 4 3} {MF1 N 0.94 2 1} {MF2 N 0.94 2 1}
-    {MS2b N 1.875 4 3} {MS1b N 1.875 4 3} {DN2 N 1.875 4 1}
-    {space 1.5}
-    {DN3 N 5 1 1} {MK1a N 5 1 1} {MK2a N 5 1 1} {MK2b N 5 1 1} {MK1b N 5 1 1} {DN4 N 5 1 1}
+foreach ri $rowinfo {
+    lassign $ri r kind wells eb et shift opts
+    draw_rings $r $yc($r) $eb $et
+    puts "row $r: $kind at y [expr {$yc($r)/200.0}] um"
+    make_pins $r $yc($r)
 }
-set y [channel 1 {}]
-
-# Bias sinks; adaptive sinks M14A, M13, M14B between dummies; CMFB diodes; the
-# follower sinks M7A/M7B beside their diode MN7; the power-down switches.
-row 2 $y 1.5 {
-    {MNB N 1.875 4 1} {MNP N 1.875 4 1} {MNQ N 1.875 4 1} {MNC N 1.25 1 1}
-    {space 1.5}
-    {DN5 N 7.5 16 1} {M14A N 7.5 16 1} {M13 N 7.5 16 1} {M14B N 7.5 16 1} {DN6 N 7.5 16 1}
-    {space 1.5}
-    {MDY N 0.94 2 1} {MDX N 0.94 2 1}
-    {M7A N 3.45 4 1} {MN7 N 1.875 4 1} {M7B N 3.45 4 1}
-    {MS9A N 1 0.13 1} {MS9B N 1 0.13 1}
+foreach ri $rowinfo {
+    lassign $ri r kind wells eb et shift opts
+    draw_tracks $r $yc($r) [dict get $opts tracks] $shift
 }
-set y [channel 2 {on}]
 
-# Input pair M1/M2 common-centroid (two fingers a half) inside their tails
-# MT1/MT2, mirrored about the centre, with the degeneration halves RD1/RD2
-# interleaved around them: RD1 RD2 | MT1 M1 M2 MT2 | MT2 M2 M1 MT1 | RD2 RD1.
-row 3 $y 3.2 {
-    {RD1a R 0.625 29.4 3 4 2} {RD2a R 0.625 29.4 3 4 2}
-    {DP1 P 7 5.6 1} {MT1a P 7 5.6 1} {M1a P 7 1.4 2} {M2a P 7 1.4 2} {MT2a P 7 5.6 1}
-    {MT2b P 7 5.6 1} {M2b P 7 1.4 2} {M1b P 7 1.4 2} {MT1b P 7 5.6 1} {DP2 P 7 5.6 1}
-    {RD2b R 0.625 29.4 3 4 2} {RD1b R 0.625 29.4 3 4 2}
+# Each ring side's connections joined on Metal2 along it.
+foreach key [array names ringm2] {
+    set x [lindex [split $key ,] 1]
+    paint_box metal2 [expr {$x - 20}] [tcl::mathfunc::min {*}$ringm2($key)] [expr {$x + 20}] [tcl::mathfunc::max {*}$ringm2($key)]
 }
-set y [channel 3 {}]
 
-# Loads ML1/ML2 and their cascodes MQ1/MQ2, each A B B A with two fingers a half.
-row 4 $y 3.2 {
-    {DP3 P 6.25 5.6 1} {ML1a P 6.25 5.6 2} {ML2a P 6.25 5.6 2} {ML2b P 6.25 5.6 2} {ML1b P 6.25 5.6 2} {DP4 P 6.25 5.6 1}
-    {DP5 P 5 1 1} {MQ1a P 5 1 2} {MQ2a P 5 1 2} {MQ2b P 5 1 2} {MQ1b P 5 1 2} {DP6 P 5 1 1}
+# Trunks: from the lowest track of the net to its highest, ports to the top edge.
+foreach key [array names trunkys] {
+    lassign [split $key ,] net xt
+    set ys $trunkys($key)
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    if {$net in $ports} {set y2 $ytop}
+    set y2 [expr {max($y2, $y1 + 120)}]
+    paint_box metal5 [expr {$xt - 30}] [expr {$y1 - 30}] [expr {$xt + 30}] [expr {$y2 + ($net in $ports ? 0 : 30)}]
+    if {$net in $ports} {
+        box values [expr {$xt - 30}] [expr {$ytop - 60}] [expr {$xt + 30}] $ytop
+        label $net n metal5
+        port make
+        if {$net eq "vdd"} {port use power; port class bidirectional}
+        if {$net eq "vss"} {port use ground; port class bidirectional}
+    }
 }
-set y [channel 4 {}]
-
-# Bias mirrors and the output pull-ups; the differential-difference pairs
-# MC1 MC2 MC4 MC3 mirrored about their centre (sense pair MC1/MC3 outside,
-# vcm pair MC2/MC4 inside) with their tails CT1/CT2.
-row 5 $y 3.2 {
-    {MPB P 5.6 5.6 1} {MPD P 1 0.13 1} {MPN P 7 5.6 1} {MPL P 6.2 5.6 1} {MPQ P 0.625 10 1} {MPC P 7 5.6 1}
-    {MPU1 P 1 1 1} {MPU2 P 1 1 1}
-    {CT1 P 7 5.6 1} {DP7 P 5 1 1} {MC1 P 5 1 1} {MC2 P 5 1 1} {MC4 P 5 1 1} {MC3 P 5 1 1} {DP8 P 5 1 1} {CT2 P 7 5.6 1}
+foreach net $ports {
+    if {![llength [trunk_x $net]]} {error "port $net has no trunk"}
 }
-set y [channel 5 {on}]
 
-# Followers M8A/M8B inside their sources M10A/M10B, mirrored; level shifts;
-# replica pairs M9A/M9B.
-row 6 $y 3.2 {
-    {DP9 P 5 4 1} {M10A P 5 4 1} {M8A P 5 1 1} {M8B P 5 1 1} {M10B P 5 4 1} {DP10 P 5 4 1}
-    {MHA P 7 5.6 1} {MDA P 3 1 1} {MP7 P 7 5.6 1} {MDB P 3 1 1} {MHB P 7 5.6 1}
-    {M9A P 1.25 2 1} {M9B P 1.25 2 1}
+# A net on tracks of more than one row needs a trunk.
+foreach ri $rowinfo {
+    lassign $ri r
+    foreach p $pins($r) {set inrow([lindex $p 0],$r) 1}
 }
-set y [channel 6 {}]
-
-# Adaptive mirrors: tail copies M11A M11C M11D M11B (s1 at the ends, s2 inside)
-# between the sink reference halves M12A/M12B; gate pull-ups.
-row 7 $y 3.2 {
-    {DP11 P 2.5 4 1} {M12A P 2.5 4 1} {M11A P 2.5 4 1} {M11C P 2.5 4 1} {M11D P 2.5 4 1} {M11B P 2.5 4 1} {M12B P 2.5 4 1} {DP12 P 2.5 4 1}
-    {MG1 P 1 0.13 1} {MG2 P 1 0.13 1}
+foreach key [array names inrow] {
+    lassign [split $key ,] net r
+    lappend rowsof($net) $r
 }
-set y [channel 7 {on}]
+set missing {}
+foreach net [lsort [array names rowsof]] {
+    if {[llength $rowsof($net)] > 1 && ![llength [trunk_x $net]]} {lappend missing $net}
+}
+if {[llength $missing]} {error "nets in more than one row with no trunk: $missing"}
 
-# ---------------------------------------------------------------------------
-# SPINES AND PORTS
-
-set right 0
-foreach i [array names ext] {set right [expr {max($right, [lindex $ext($i) 2])}]}
-spines [expr {$right + [u 3.0]}] {vdd vss inp inn outp outn senp senn vcm ibias on}
+# Boundary: the box of all shapes, 0.6 um out, its top at the ports' ends.
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+set bx [expr {max(-$bx1, $bx2) + 120}]
+property FIXED_BBOX "[expr {-$bx}] [expr {$by1 - 120}] $bx $ytop"
+puts "benga_ota: [expr {2*$bx/200.0}] x [expr {($ytop - $by1 + 120)/200.0}] um"
 
 save $top
 gds write ${top}_magic.gds
+lef write ${top}.lef -hide
 quit -noprompt

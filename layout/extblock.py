@@ -3,7 +3,7 @@
 In each cell that holds a PolyRes body, EXTBlock covers the body, the poly heads
 that touch it and the SalBlock over it, grown by the 0.18 um by which the kit's
 own rppd cell draws EXTBlock beyond its pSD; gaps under the EXTBlock spacing are
-closed. Magic's guard ring and its contacts stay outside. A GDS with no rppd is
+closed, also between cells. Magic's guard ring and its contacts stay outside. A GDS with no rppd is
 refused, since the cell that this builds has them.
 Usage: python3 layout/extblock.py IN.gds OUT.gds
 """
@@ -37,6 +37,10 @@ def main(src, dst):
         added += 1
     if not added:
         sys.exit(f"extblock: {src} holds no rppd (PolyRes 128/0), so nothing was added")
+    # parts of one resistor array are cells of their own: close the gaps between them too
+    top = ly.top_cell()
+    drawn = db.Region(top.begin_shapes_rec(ext)).merged()
+    top.shapes(ext).insert((drawn.sized(CLOSE).sized(-CLOSE) - drawn).merged())
     ly.write(dst)
     print(f"extblock: EXTBlock added in {added} cells")
 
