@@ -138,7 +138,7 @@ set rows {
         tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
     }
     {N {pair M14A M14B} {single M13}} {
-        dummyl 2
+        dummyl 1
         tracks {{vss} {d1} {rsa} {nd} {rd} {rsb} {d2} {vss}}
     }
     {N {pair MS1 MS2} {pair MF1 MF2}} {
@@ -160,21 +160,14 @@ set rows {
     {P {pair ML1 ML2} {pair MT1 MT2}} {
         tracks {{vdd} {l1} {rl1} {s1} {vss*} {ibias} {vss*} {pl} {s2} {rl2} {l2} {vdd}}
     }
-    {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1}} {
-        tracks {{vdd} {outn} {l1} {s1} {ga} {pcas} {vss*} {on} {vss*} {gb} {s2} {l2} {outp} {vdd}}
-    }
-    {P {pair MG1 MG2} {single MPD}} {
-        shift -1 dummyl 1
-        tracks {{vss*} {ga gb} {vss*} {ibias} {vdd} {vss*} {on} {vss*}}
+    {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1} {pair MG1 MG2} {single MPD}} {
+        tracks {{vdd} {outn} {l1} {s1} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
     }
     {P {wells M1 M2 half} {wells M8A M8B}} {
         tracks {{s1} {d1} {inp} {ka} {xa} {xb} {kb} {inn} {d2} {s2}}
     }
-    {P {wells M2 M1 half} {wells MDA MDB}} {
-        tracks {{s1} {d1} {inp} {ka} {ga} {gb} {kb} {inn} {d2} {s2}}
-    }
-    {P {wells {MC1 MC2} {MC3 MC4}} {wells M9A M9B}} {
-        tracks {{c1} {cy} {senp} {ya} {inn} {vss*} {vcm} {vss*} {inp} {yb} {net1 net2} {senn} {cx} {c2}}
+    {P {wells M9A M9B} {wells {MC1 MC2} {MC3 MC4}} {wells MDA MDB} {wells M2 M1 half}} {
+        tracks {{s1} {d1} {inp} {ka} {ga} {c1} {cy} {senp} {ya} {vss*} {vcm} {vss*} {yb} {net1 net2} {senn} {cx} {c2} {gb} {kb} {inn} {d2} {s2}}
     }
 }
 
@@ -194,7 +187,7 @@ set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
 
 proc u {um} {return [expr {int(round($um*200.0))}]}
 
-set TRACK 120          ;# Metal4 track pitch, 0.6 um (tracks 0.3 um wide)
+set TRACK 100          ;# Metal4 track pitch, 0.5 um (tracks 0.2 um wide)
 set TRUNK 160          ;# Metal5 trunk pitch, 0.8 um (trunks 0.3 um wide)
 set GAP_MOS 84         ;# diffusion to diffusion between parts in one ring
 set GAP_RING_MOS 60    ;# device to ring
@@ -322,11 +315,12 @@ proc expand {elements} {
             pair - wells {
                 set n [parts [lindex $a 0]]
                 if {$opt eq "half"} {set n [expr {$n/2}]}
-                for {set k 0} {$k < $n} {incr k} {lappend items [expr {$k % 2 ? $b : $a}]}
+                set w [expr {$what eq "wells"}]
+                for {set k 0} {$k < $n} {incr k} {lappend items [list $w [expr {$k % 2 ? $b : $a}]]}
             }
             single {
                 set n [parts $a]
-                for {set k 0} {$k < $n/2} {incr k} {lappend items [list $a]}
+                for {set k 0} {$k < $n/2} {incr k} {lappend items [list 0 [list $a]]}
                 if {$n % 2} {lappend centre $a}
             }
             default {error "unknown element $e"}
@@ -360,8 +354,13 @@ proc cellh {info} {lassign [dict get $info bbox] x1 y1 x2 y2; return [expr {max(
 # Place the parts of row R in x; return {halfheight of rings}.
 proc place_row {r kind elements opts} {
     global parts_drawn rings GAP_MOS GAP_RING_MOS GAP_RING_RES RING WELL GAP_WELLS dev
-    lassign [expand $elements] items centre
-    set wells [expr {[lindex $elements 0 0] eq "wells"}]
+    lassign [expand $elements] all centre
+    # the common ring's items round the axis, own-body wells outside it
+    set items {}; set wellitems {}
+    foreach it $all {
+        lassign $it w devs
+        if {$w} {lappend wellitems $devs} else {lappend items $devs}
+    }
     set gap $GAP_MOS
     if {$kind eq "R"} {
         # the generator's own space between segments, the widest of the row's
@@ -376,43 +375,36 @@ proc place_row {r kind elements opts} {
     }
     set ringgap [expr {$kind eq "R" ? $GAP_RING_RES : $GAP_RING_MOS}]
     set dl [expr {[dict exists $opts dummyl] ? [dict get $opts dummyl] : ""}]
-    # centre block, left to right
-    set cw 0
-    set cinfo {}
-    foreach c $centre {
-        set info [partcell $c]
-        lappend cinfo $c $info
-        set cw [expr {$cw + [cellw $info] + $gap}]
-    }
-    set x [expr {$cw > 0 ? -($cw - $gap)/2 : 0}]
     set hh 0
-    foreach {c info} $cinfo {
-        set w [cellw $info]
-        lappend parts_drawn [list $r $c $info [expr {$x + $w/2}] 0 0]
-        set hh [expr {max($hh, [cellh $info])}]
-        set x [expr {$x + $w + $gap}]
-    }
-    # left half from the axis outwards
-    set xr [expr {$cw > 0 ? -($cw - $gap)/2 - $gap : -$gap/2}]
-    if {$wells} {set xr [expr {-$GAP_WELLS/2 - $WELL - $RING - $ringgap}]}
     set placed {}
-    foreach item [lreverse $items] {
-        set x0 $xr
-        foreach d [lreverse $item] {
-            set info [partcell $d]
+    set xr [expr {-$GAP_WELLS/2 - $WELL - $RING - $ringgap}]
+    if {[llength $items] || [llength $centre]} {
+        # centre block, left to right
+        set cw 0
+        set cinfo {}
+        foreach c $centre {
+            set info [partcell $c]
+            lappend cinfo $c $info
+            set cw [expr {$cw + [cellw $info] + $gap}]
+        }
+        set x [expr {$cw > 0 ? -($cw - $gap)/2 : 0}]
+        foreach {c info} $cinfo {
             set w [cellw $info]
-            lappend placed [list $d $info [expr {$xr - $w/2}] 0]
+            lappend parts_drawn [list $r $c $info [expr {$x + $w/2}] 0 0]
             set hh [expr {max($hh, [cellh $info])}]
-            set xr [expr {$xr - $w - $gap}]
+            set x [expr {$x + $w + $gap}]
         }
-        if {$wells} {
-            set wx1 [expr {$xr + $gap}]
-            set bulk [lindex $dev([lindex $item 0]) 5 3]
-            lappend rings [list $r $kind $bulk [expr {$wx1 - $ringgap}] [expr {$x0 + $ringgap}] 1]
-            set xr [expr {$wx1 - $ringgap - $RING - $WELL - $GAP_WELLS - $WELL - $RING - $ringgap}]
+        # left half from the axis outwards
+        set xr [expr {$cw > 0 ? -($cw - $gap)/2 - $gap : -$gap/2}]
+        foreach item [lreverse $items] {
+            foreach d [lreverse $item] {
+                set info [partcell $d]
+                set w [cellw $info]
+                lappend placed [list $d $info [expr {$xr - $w/2}] 0]
+                set hh [expr {max($hh, [cellh $info])}]
+                set xr [expr {$xr - $w - $gap}]
+            }
         }
-    }
-    if {!$wells} {
         # end dummies, of the outermost part's size
         set d [lindex $items 0 0]
         set info [partcell $d 1 $dl]
@@ -422,17 +414,32 @@ proc place_row {r kind elements opts} {
         set xr [expr {$xr - $w}]
         set bulk [expr {$kind eq "P" ? "vdd" : "vss"}]
         lappend rings [list $r $kind $bulk [expr {$xr - $ringgap}] [expr {-$xr + $ringgap}] 0]
+        set xr [expr {$xr - $ringgap - $RING - $WELL - $GAP_WELLS - $WELL - $RING - $ringgap}]
+    }
+    set own {}
+    foreach item [lreverse $wellitems] {
+        if {$kind ne "P"} {error "row $r: wells are for PMOS"}
+        set x0 $xr
+        foreach d [lreverse $item] {
+            set info [partcell $d]
+            set w [cellw $info]
+            lappend placed [list $d $info [expr {$xr - $w/2}] 0]
+            set hh [expr {max($hh, [cellh $info])}]
+            set xr [expr {$xr - $w - $gap}]
+        }
+        set wx1 [expr {$xr + $gap}]
+        set bulk [lindex $dev([lindex $item 0]) 5 3]
+        lappend own [list $r $kind $bulk [expr {$wx1 - $ringgap}] [expr {$x0 + $ringgap}] 1]
+        set xr [expr {$wx1 - $ringgap - $RING - $WELL - $GAP_WELLS - $WELL - $RING - $ringgap}]
     }
     foreach p $placed {
         lassign $p d info xc dummy
         lappend parts_drawn [list $r $d $info $xc 0 $dummy]
         lappend parts_drawn [list $r [lindex $dev($d) 6] $info [expr {-$xc}] 1 $dummy]
     }
-    if {$wells} {
-        foreach g [lsearch -all -inline -index 0 $rings $r] {
-            lassign $g rr k bulk x1 x2
-            lappend rings [list $r $k [mirror_net $bulk] [expr {-$x2}] [expr {-$x1}] 1]
-        }
+    foreach g $own {
+        lassign $g rr k bulk x1 x2
+        lappend rings $g [list $r $k [mirror_net $bulk] [expr {-$x2}] [expr {-$x1}] 1]
     }
     return [expr {$hh + $ringgap}]
 }
@@ -600,7 +607,11 @@ proc connect {pin y where} {
                 paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $b
             } else {
                 if {$l < 0.5} {error "$where: the gate track of $net crosses a short device at x $x"}
-                paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $a
+                if {$a - $y < $y - $b} {
+                    paint_box metal2 [expr {$x - 20}] [expr {$y - 30}] [expr {$x + 20}] $a
+                } else {
+                    paint_box metal2 [expr {$x - 20}] $b [expr {$x + 20}] [expr {$y + 30}]
+                }
             }
             via23 $x $y
         }
@@ -689,7 +700,7 @@ proc draw_tracks {r yc list shift} {
                 error "row $r: tracks $nn and $mm overlap at track $i"
             }
         }
-        paint_box metal4 [expr {$x1 - 30}] [expr {$y - 30}] [expr {$x2 + 30}] [expr {$y + 30}]
+        paint_box metal4 [expr {$x1 - 30}] [expr {$y - 20}] [expr {$x2 + 30}] [expr {$y + 20}]
         foreach p $ps {connect $p $y "row $r"}
         foreach xt [trunk_x $nn] {
             paint_box via4 [expr {$xt - 20}] [expr {$y - 20}] [expr {$xt + 20}] [expr {$y + 20}]
@@ -714,7 +725,7 @@ foreach {spec opts} $rows {
     set kind [lindex $spec 0]
     set hh [place_row $r $kind [lrange $spec 1 end] $opts]
     set ringy($r) [list [expr {-$hh}] $hh]
-    set wells [expr {[lindex $spec 1 0] eq "wells"}]
+    set wells [expr {[lsearch -index 0 [lrange $spec 1 end] wells] >= 0}]
     set ntr [llength [dict get $opts tracks]]
     set shift [expr {[dict exists $opts shift] ? [dict get $opts shift] : 0}]
     set tb [expr {(-($ntr - 1) + $shift)*$TRACK/2 - 75}]
@@ -736,18 +747,20 @@ foreach ri $rowinfo {
         set gap 0
     } else {
         lassign $prev pk pw
-        if {$wells || $pw} {set gap $GAP_WELLS} elseif {$kind eq "P" && $pk eq "P"} {set gap 100} else {set gap 120}
+        if {$wells || $pw} {set gap [expr {$GAP_WELLS + 60}]} elseif {$kind eq "P" && $pk eq "P"} {set gap 100} else {set gap 120}
     }
     set yc($r) [expr {$y + $gap + $eb}]
     set y [expr {$yc($r) + $et}]
     set prev [list $kind $wells]
 }
-set ytop [expr {$y + 120}]
+set ytop [expr {$y + 60}]
 
 foreach ri $rowinfo {
     lassign $ri r kind wells eb et shift opts
     draw_rings $r $yc($r) $eb $et
-    puts "row $r: $kind at y [expr {$yc($r)/200.0}] um"
+    set xs {}
+    foreach g [lsearch -all -inline -index 0 $rings $r] {lappend xs [lindex $g 3]}
+    puts "row $r: $kind at y [expr {$yc($r)/200.0}] um, [expr {-2*[tcl::mathfunc::min {*}$xs]/200.0}] um wide inside its rings, [expr {($eb + $et)/200.0}] um tall"
     make_pins $r $yc($r)
 }
 foreach ri $rowinfo {
@@ -797,12 +810,12 @@ foreach net [lsort [array names rowsof]] {
 }
 if {[llength $missing]} {error "nets in more than one row with no trunk: $missing"}
 
-# Boundary: the box of all shapes, 0.6 um out, its top at the ports' ends.
+# Boundary: the box of all shapes, 0.3 um out, its top at the ports' ends.
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-set bx [expr {max(-$bx1, $bx2) + 120}]
-property FIXED_BBOX "[expr {-$bx}] [expr {$by1 - 120}] $bx $ytop"
-puts "benga_ota: [expr {2*$bx/200.0}] x [expr {($ytop - $by1 + 120)/200.0}] um"
+set bx [expr {max(-$bx1, $bx2) + 60}]
+property FIXED_BBOX "[expr {-$bx}] [expr {$by1 - 60}] $bx $ytop"
+puts "benga_ota: [expr {2*$bx/200.0}] x [expr {($ytop - $by1 + 60)/200.0}] um"
 
 save $top
 gds write ${top}_magic.gds
