@@ -121,53 +121,64 @@ set pairs {
 #   wells A B       as pair, but each part in a well and ring of its own body
 #   wells A B half  the first half of the parts (the second with "wells B A half")
 # A row of pairs and singles has one ring (vdd for PMOS, vss for NMOS and rppd)
-# and a dummy at each end. Its tracks are listed bottom to top: the nets on one
-# line share a height, the left net in the left half and its mirror in the right;
-# "vss*" is a shield that runs as far as the tracks beside it; "RS1~" are the
-# links between the parts of RS1. Options: dummyl (L of the end dummies, um),
-# shift (the tracks moved up by this many half pitches).
+# and a dummy at each end. Its Metal4 tracks run over its devices, bottom to
+# top: "lower", then "centre", then the lower ones mirrored (each net swapped
+# for its partner, in reverse order), or "tracks" taken as written. Nets in one
+# entry share a height, the left one in the left half; "vss*" is a shield that
+# ties only to rings and trunks and runs as far as the tracks beside it; "RS1~"
+# are the links between the parts of RS1. Options: dummyl (L of the end
+# dummies, um), shift (the tracks moved up by this many half pitches).
 
 set rows {
     {R {pair RS1 RS2} {pair R9A R9B} {pair RD1 RD2}} {
-        tracks {{vss} {RS1~} {RS2~} {R9A~} {R9B~} {RD1~} {RD2~} {rs1 rs2} {xa xb} {ya} {yb} {s1 s2} {sm} {vss}}
+        lower {{vss} {RS1~} {R9A~} {RD1~} {rs1} {xa} {ya} {s1}}
+        centre {{sm}}
     }
     {R {pair RL1 RL2} {pair RF1 RF2} {pair R14A R14B} {single R13}} {
-        tracks {{vss} {RL1~} {RL2~} {RF1~} {RF2~} {R14A~} {R14B~} {R13~} {vdd} {rl1 rl2} {rf1 rf2} {rsa rsb} {rd} {vss}}
+        lower {{vss} {RL1~} {RF1~} {R14A~} {vdd} {rl1} {rf1} {rsa} {rd}}
+        centre {{R13~}}
     }
     {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX}} {
         tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
     }
     {N {pair M14A M14B} {single M13}} {
         dummyl 1
-        tracks {{vss} {d1} {rsa} {nd} {rd} {rsb} {d2} {vss}}
+        lower {{vss} {d1} {rsa} {nd}}
+        centre {{rd}}
     }
     {N {pair MS1 MS2} {pair MF1 MF2}} {
-        tracks {{vss} {rs1} {d1} {nb} {vss*} {cx} {rf1 rf2} {d2} {rs2} {vss}}
+        lower {{vss} {rs1} {d1} {rf1} {nb}}
+        centre {{cx}}
     }
     {N {pair MK1 MK2} {pair M7A M7B} {single MN7}} {
-        tracks {{vss} {outn} {d1} {ka} {ncas} {n7} {kb} {d2} {outp} {vss}}
+        lower {{vss} {outn} {d1} {ka} {ncas}}
+        centre {{n7}}
     }
     {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}} {
         dummyl 1
         tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
     }
     {P {pair M10A M10B} {pair M12A M12B} {single MPC} {single MP7} {single MPL} {single MPQ}} {
-        tracks {{vdd} {xa} {ga} {nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq} {gb} {xb} {vdd}}
+        lower {{vdd} {xa} {ga} {vss*}}
+        centre {{nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq}}
     }
     {P {pair MHA MHB} {pair CT1 CT2} {single MPB} {single MPN}} {
-        tracks {{vdd} {ga} {c1} {nb} {vss*} {ibias} {vss*} {c2} {gb} {vdd}}
+        lower {{vdd} {ga} {c1} {vss*}}
+        centre {{nb} {vss*} {ibias}}
     }
     {P {pair ML1 ML2} {pair MT1 MT2}} {
-        tracks {{vdd} {l1} {rl1} {s1} {vss*} {ibias} {vss*} {pl} {s2} {rl2} {l2} {vdd}}
+        lower {{vdd} {l1} {rl1} {s1} {vss*}}
+        centre {{ibias} {vss*} {pl}}
     }
     {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1} {pair MG1 MG2} {single MPD}} {
-        tracks {{vdd} {outn} {l1} {s1} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
+        tracks {{vdd} {outn} {l1} {s1} {vss*} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
     }
     {P {wells M1 M2 half} {wells M8A M8B}} {
-        tracks {{s1} {d1} {inp} {ka} {xa} {xb} {kb} {inn} {d2} {s2}}
+        lower {{s1} {d1} {inp} {ka} {xa}}
     }
     {P {wells M9A M9B} {wells {MC1 MC2} {MC3 MC4}} {wells MDA MDB} {wells M2 M1 half}} {
-        tracks {{s1} {d1} {inp} {ka} {ga} {c1} {cy} {senp} {ya} {vss*} {vcm} {vss*} {yb} {net1 net2} {senn} {cx} {c2} {gb} {kb} {inn} {d2} {s2}}
+        lower {{s1} {d1} {inp} {ka} {ga} {c1} {senp} {ya}}
+        centre {{vss*} {cy} {net1 net2} {cx} {vss*} {vcm} {vss*}}
     }
 }
 
@@ -719,9 +730,36 @@ proc draw_tracks {r yc list shift} {
 # ---------------------------------------------------------------------------
 # BUILD: rows placed in x, stacked in y, then rings, pins and tracks.
 
+# A row's tracks: "lower" and "centre" as written, then the lower ones again in
+# mirror image from the top down, so that each net of a pair has its partner's
+# neighbours; or "tracks" as written.
+proc mirror_entry {entry} {
+    global dev
+    set out {}
+    foreach n $entry {
+        set star [expr {[string match {*\*} $n] ? "*" : ""}]
+        set n [string trimright $n *]
+        if {[string match {*~} $n]} {
+            lappend out "[lindex $dev([string trimright $n ~]) 6]~$star"
+        } else {
+            lappend out "[mirror_net $n]$star"
+        }
+    }
+    return $out
+}
+proc track_list {opts} {
+    if {[dict exists $opts tracks]} {return [dict get $opts tracks]}
+    set lower [dict get $opts lower]
+    set upper {}
+    foreach e [lreverse $lower] {lappend upper [mirror_entry $e]}
+    set centre [expr {[dict exists $opts centre] ? [dict get $opts centre] : {}}]
+    return [concat $lower $centre $upper]
+}
+
 set r 0
 set rowinfo {}
 foreach {spec opts} $rows {
+    dict set opts tracks [track_list $opts]
     set kind [lindex $spec 0]
     set hh [place_row $r $kind [lrange $spec 1 end] $opts]
     set ringy($r) [list [expr {-$hh}] $hh]
@@ -738,7 +776,7 @@ foreach {spec opts} $rows {
 }
 
 # Space between rows: NWells of other nets 1.9 um apart, an NWell 0.6 um from
-# a substrate ring, other rows 0.6 um, vdd rows 0.5 um with their wells joined.
+# a substrate ring, other rows 0.4 um, vdd rows with their wells joined.
 set y 0
 set prev ""
 foreach ri $rowinfo {
@@ -747,7 +785,7 @@ foreach ri $rowinfo {
         set gap 0
     } else {
         lassign $prev pk pw
-        if {$wells || $pw} {set gap [expr {$GAP_WELLS + 60}]} elseif {$kind eq "P" && $pk eq "P"} {set gap 100} else {set gap 120}
+        if {$wells || $pw} {set gap [expr {$GAP_WELLS + 60}]} elseif {$kind eq "P" && $pk eq "P"} {set gap 80} elseif {$kind eq "P" || $pk eq "P"} {set gap 120} else {set gap 80}
     }
     set yc($r) [expr {$y + $gap + $eb}]
     set y [expr {$yc($r) + $et}]
@@ -775,9 +813,12 @@ foreach key [array names ringm2] {
 }
 
 # Trunks: from the lowest track of the net to its highest, ports to the top edge.
+# A pair's two trunks span the same heights, the union of theirs.
 foreach key [array names trunkys] {
     lassign [split $key ,] net xt
     set ys $trunkys($key)
+    set mk "[mirror_net $net],[expr {-$xt}]"
+    if {[info exists trunkys($mk)]} {lappend ys {*}$trunkys($mk)}
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     if {$net in $ports} {set y2 $ytop}
