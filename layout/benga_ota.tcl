@@ -173,12 +173,13 @@ set rows {
     {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1} {pair MG1 MG2} {single MPD}} {
         tracks {{vdd} {outn} {l1} {s1} {vss*} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
     }
-    {P {wells M1 M2 half} {wells M8A M8B}} {
-        lower {{s1} {d1} {inp} {ka} {xa}}
+    {P {wells M1 M2 half} {wells M8A M8B} {wells M9A M9B}} {
+        lower {{s1} {d1} {inp} {ka} {xa} {ya}}
+        centre {{net1 net2}}
     }
-    {P {wells M9A M9B} {wells {MC1 MC2} {MC3 MC4}} {wells MDA MDB} {wells M2 M1 half}} {
-        lower {{s1} {d1} {inp} {ka} {ga} {c1} {senp} {ya}}
-        centre {{vss*} {cy} {net1 net2} {cx} {vss*} {vcm} {vss*}}
+    {P {wells {MC1 MC2} {MC3 MC4}} {wells MDA MDB} {wells M2 M1 half}} {
+        lower {{s1} {d1} {inp} {ka} {ga} {c1} {senp}}
+        centre {{vss*} {cy} {cx} {vss*} {vcm} {vss*}}
     }
 }
 
@@ -857,6 +858,35 @@ lassign [box values] bx1 by1 bx2 by2
 set bx [expr {max(-$bx1, $bx2) + 60}]
 property FIXED_BBOX "[expr {-$bx}] [expr {$by1 - 60}] $bx $ytop"
 puts "benga_ota: [expr {2*$bx/200.0}] x [expr {($ytop - $by1 + 60)/200.0}] um"
+
+# Centroid of each device's parts and the distance between partners, for the
+# layout notes (build/layout/benga_ota_centroids.txt).
+proc mean {xs} {
+    set t 0
+    foreach x $xs {set t [expr {$t + $x}]}
+    return [expr {$t/double([llength $xs])/200.0}]
+}
+foreach p $parts_drawn {
+    lassign $p r d info xc mirrored dummy
+    if {$dummy} continue
+    lappend cx($d) $xc
+    lappend cy($d) $yc($r)
+}
+set f [open ${top}_centroids.txt w]
+puts $f "# device partner parts x_um y_um distance_um"
+foreach {name kind w l n seg nets partner} $devices {
+    set n [llength $cx($name)]
+    set x [mean $cx($name)]
+    set y [mean $cy($name)]
+    set dist ""
+    if {$partner ne "-"} {
+        set px [mean $cx($partner)]
+        set py [mean $cy($partner)]
+        set dist [format %.2f [expr {hypot($x - $px, $y - $py)}]]
+    }
+    puts $f [format "%-5s %-5s %2d %8.2f %8.2f %s" $name $partner $n $x $y $dist]
+}
+close $f
 
 save $top
 gds write ${top}_magic.gds
