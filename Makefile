@@ -9,8 +9,9 @@ include xschem/xschem.mk
 include flow/ctrl.mk
 
 # LAYOUT
-# Magic draws benga_ota from layout/benga_ota.tcl in batch; its GDS lacks EXTBlock
-# over the rppd resistors, which layout/extblock.py adds.
+# Magic draws benga_ota from layout/benga_ota.tcl in batch and writes its LEF
+# (benga_ota.lef) beside the GDS; the GDS lacks EXTBlock over the rppd
+# resistors, which layout/extblock.py adds.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/benga_ota.gds
@@ -22,6 +23,7 @@ build/layout/benga_ota.gds: layout/benga_ota.tcl layout/extblock.py
 	  || { cat $(@D)/magic.log; exit 1; }
 	@! grep -E 'Error parsing|^Error|error:' $(@D)/magic.log | grep -v 'out-of-date timestamp' || { rm -f $(@D)/*.gds; exit 1; }
 	@test -s $(@D)/benga_ota_magic.gds || { echo "Magic wrote no GDS"; exit 1; }
+	@test -s $(@D)/benga_ota.lef || { echo "Magic wrote no LEF"; exit 1; }
 	$(PYTHON) layout/extblock.py $(@D)/benga_ota_magic.gds $@
 
 # MODEL

@@ -2,81 +2,249 @@ The drawn transconductor
 ========================
 
 One benga_ota, with its benga_adabias and benga_cmfb, is drawn by the Magic Tcl
-script layout/benga_ota.tcl, which `make layout` runs in batch into build/layout.
-The script places the kit's own generators (magic::gencell of sg13g2
-sg13_lv_pmos, sg13_lv_nmos and rppd) in rows and draws its own straight wiring;
-layout/extblock.py then adds the EXTBlock layer over the resistors, which Magic
-leaves out of its GDS. Neither GDS nor extraction is committed.
-doc/img/layout.png is drawn from the GDS by doc/layout_png.py.
+script layout/benga_ota.tcl, which `make layout` runs in batch into build/layout
+in a few seconds. The script places the kit's own generators (magic::gencell of
+sg13g2 sg13_lv_pmos, sg13_lv_nmos and rppd, all without their own guard rings),
+draws the rings, wells and wiring itself, and writes the GDS, the LEF
+(build/layout/benga_ota.lef, by Magic's `lef write -hide`) and the centroid of
+every device (build/layout/benga_ota_centroids.txt). layout/extblock.py then adds
+the EXTBlock layer over the resistors, which Magic leaves out of its GDS, and
+closes the gaps between the resistor parts, which are cells of their own.
+Neither GDS nor extraction is committed. doc/img/layout.png is drawn from the
+GDS by doc/layout_png.py.
 
-Figures below come from `signoff run signoff/benga_ota.toml` on the drawn cell
-in the working tree on 2026-12-23, unless a line names another run.
+.. image:: img/layout.png
+
+Figures below come from `signoff run signoff/benga_ota.toml` and
+`signoff extract signoff/benga_ota.toml benga_ota` on the drawn cell in the
+working tree on 2026-12-23: SIGNOFF PASS, with zero DRC errors in the kit's
+KLayout deck, an LVS match, the LEF check passed, the planted fault caught and
+gm_linear 361.6 mVpp on the extraction at tt.
+
+=========================  ===========================================
+figure                     value
+=========================  ===========================================
+boundary                   109.88 by 179.58 um
+benga_ota.area_um2         19732 (goal: at most 20000)
+benga_ota.wiring_fF        3447 (4202 in the previous drawing)
+=========================  ===========================================
 
 Plan
 ----
 
-- Eight rows, bottom to top: the resistors; NMOS fold sinks and cascodes; the
-  other NMOS; the input pair with its tails and degeneration; loads and their
-  cascodes; bias mirrors and the CMFB difference pairs; followers and level
-  shifts; the adaptive mirrors.
-- Every device has its own guard ring (substrate ring for NMOS and rppd, well
-  ring for PMOS), so each PMOS has its own well and its own body net: M1/M2 sit
-  on s1/s2, the followers M8A/M8B on xa/xb, MDA/MDB on ga/gb, M9A/M9B on ya/yb,
-  and the difference pairs on c1/c2. PMOS rings are 3.2 um apart, which keeps
-  wells of different nets 1.8 um apart.
-- Wiring: each gate and each ring rises straight up on Metal2, each drain,
-  source and resistor end on Metal3, to a Metal4 track of its net in the channel
-  above its row; nets in more than one channel, and the ports, have a Metal5
-  spine on the right, where the ports are labelled. No two nets meet on one
-  layer, so the wiring needs no search.
-- Tracks are 0.9 um apart and spines 1.2 um apart. Within each channel, and
-  among the spines, the nets of one half of the differential circuit come
-  first, then the supplies and shared nets, then the other half, so the two
-  members of a pair are never neighbours (doc/failure_pair_coupling.rst).
+The cell is drawn as its left half and the mirror image of that half about
+the vertical axis x = 0. The mirror puts each device's partner where the device
+is (M1 becomes M2, MS1 becomes MS2) and each net's partner where the net is
+(d1 becomes d2). A device shared by both halves is split into two halves, one
+each side, or sits on the axis when it cannot be split. Thirteen rows are
+stacked from the bottom; each row is centred on the axis and has one ring.
+
+=====  ====  =========================================================  =================  ===========
+row    ring  devices, outer end to axis (left half)                     width x height um  y of centre
+=====  ====  =========================================================  =================  ===========
+0      vss   RS1/RS2, R9A/R9B, RD1/RD2                                  98.8 x 32.4        16.2
+1      vss   RL1/RL2, RF1/RF2, R14A/R14B, R13 on the axis               108.1 x 28.4       47.1
+2      vss   RNB, RNP, RNQ, RPQ, RPL, RNC, RDY, RDX (shared)            100.3 x 28.1       75.7
+3      vss   M14A/M14B, M13                                             107.0 x 5.7        93.1
+4      vss   MS1/MS2, MF1/MF2                                           77.8 x 5.8         99.2
+5      vss   MK1/MK2, M7A/M7B, MN7 on the axis                          38.3 x 6.9         105.9
+6      vss   MS9A/MS9B; MNB MNP MNQ MNC MDY MDX on the axis             30.4 x 8.8         114.2
+7      vdd   M10A/M10B, M12A/M12B, MPC, MP7, MPL, MPQ on the axis       102.5 x 9.3        123.8
+8      vdd   MHA/MHB, CT1/CT2, MPB, MPN                                 94.0 x 6.1         131.8
+9      vdd   ML1/ML2, MT1/MT2                                           94.0 x 9.6         140.0
+10     vdd   MQ1/MQ2, M11A/M11D, M11B/M11C, MPU2/MPU1, MG1/MG2, MPD     69.9 x 9.3         149.8
+11     own   wells: M1/M2 (first half), M8A/M8B, M9A/M9B                54.5 x 9.6         161.4
+12     own   wells: MC1 MC2 / MC3 MC4, MDA/MDB, M2/M1 (second half)      71.7 x 10.3        173.5
+=====  ====  =========================================================  =================  ===========
+
+Widths are inside the rings; heights are the row's extent with its tracks.
+
+- One ring a row. NMOS and resistor rows have a substrate ring on vss. PMOS rows
+  7 to 10 share one NWell on vdd: each row's well runs to its edges and joins
+  the next one's, and each has its own ntap ring.
+- The PMOS whose body is a signal node get a well and ring of their own body in
+  rows 11 and 12: M1/M2 on s1/s2, M8A/M8B on xa/xb, M9A/M9B on ya/yb, MDA/MDB on
+  ga/gb, and MC1 MC2 on c1, MC3 MC4 on c2. These wells are 1.9 um apart, and
+  1.9 um or more from the vdd well (NW.b1 asks 1.8 um).
+- A pair alternates, A B A B, one part each: a MOS of NF fingers is drawn in NF
+  one-finger parts, a one-finger MOS of 2 um or more in two halves, an rppd of
+  SEG segments in SEG/2 parts of two segments joined at the bottom. The left
+  half holds as many items as A has parts, so the whole row holds every part of
+  A and of B.
+- Every row with a shared ring has a dummy at each end, the size of the
+  outermost part (L of 1 um in row 3, where L is 16 um, and in rows 6 and 10,
+  whose outermost parts are the 0.13 um switches); the resistor rows have a
+  dummy segment at each end tied to the ring. Every dummy terminal is on the
+  ring's net. The own-body wells of rows 11 and 12 have no dummies.
+- Rows are 0.4 um apart, vdd rows 0.4 um with their wells joined, an NWell
+  0.6 um from a substrate ring, and the own-body rows 2.2 um from the others.
+
+Wiring
+------
+
+=========  ===================================================================
+layer      use
+=========  ===================================================================
+Metal1     rings, rppd dummies tied to their ring
+Metal2     the generators' source and drain strips; gate risers from a gate
+           contact (over the channel where L is 0.5 um or more); rppd heads
+           down over their segment; ring sides; the series joins at the
+           bottom of each rppd part
+Metal3     risers from a strip to a track beyond its end; via pads
+Metal4     tracks, 0.2 um wide at a 0.5 um pitch, over the devices of their row
+Metal5     trunks, 0.3 um wide at a 0.8 um pitch, over everything
+=========  ===================================================================
+
+- Each row lists its tracks bottom to top. For most rows the script is given
+  the lower tracks and the centre ones, and draws the lower ones again from the
+  top down with every net swapped for its partner, so each net of a pair has
+  its partner's neighbours: row 4 is vss rs1 d1 rf1 nb | cx | nb rf2 d2 rs2 vss.
+  Rows 2 and 6 (shared nets only but net1/net2 on one height) and row 10 (whose
+  0.13 um switches need their gate track above them and their strips' tracks
+  below) are written out whole, with their pairs at mirrored places.
+- A track reaches every pin of its net in its row; the span follows from the
+  pins, so the wires of the right half are the mirror image of the left's.
+- Trunks run from the axis outwards, the first on the axis (on), each other one
+  in the left half with its mirror in the right. A pair's two trunks span the
+  same heights, the union of theirs. Nets on more than one row, and the ports,
+  have trunks; the script stops with an error when one is missing, when a net
+  of a row has no track, or when two tracks meet.
+- Shields: vss tracks (ties to rings and trunks only) on both sides of every
+  track of on, vcm and ibias, and vss trunks on both sides of their trunks.
+- Ports are labelled on Metal5 at the top edge, left to right
+  inp outn senp vdd vss vcm vss ibias vss on vss ibias vss vcm vss vdd senn outp
+  inn (x = -32.0 to 32.0 um). The boundary (FIXED_BBOX, written as prBoundary)
+  is the box of all shapes 0.3 um out, its top at the ports' ends. The LEF is a
+  CLASS BLOCK of the boundary's size, every pin on Metal5 at the top edge and
+  the rest obstructed.
 
 Matching
 --------
 
-Each group below is mirror-symmetric about its own centre, so the two members
-of each pair share one centroid along the row.
+The centroid of each device is the mean of its parts' centres, as placed by
+the script (build/layout/benga_ota_centroids.txt). Every pair's centroids are
+at one height, mirrored about the axis; the distance between them is:
 
-=====================  =================================================================  ===============================
-group                  order in the row                                                   shares the centroid
-=====================  =================================================================  ===============================
-input pair             RD1a RD2a DP MT1a M1a M2a MT2a MT2b M2b M1b MT1b DP RD2b RD1b       M1/M2, tails MT1/MT2, RD1/RD2
-fold sinks             DN MS1a MS2a MF1 MF2 MS2b MS1b DN                                  MS1/MS2 (MF1/MF2 side by side)
-NMOS cascodes          DN MK1a MK2a MK2b MK1b DN                                          MK1/MK2
-loads                  DP ML1a ML2a ML2b ML1b DP                                          ML1/ML2
-PMOS cascodes          DP MQ1a MQ2a MQ2b MQ1b DP                                          MQ1/MQ2
-difference pairs       CT1 DP MC1 MC2 MC4 MC3 DP CT2                                      MC1/MC3, MC2/MC4, CT1/CT2
-followers              DP M10A M8A M8B M10B DP                                            M8A/M8B, M10A/M10B
-level shifts           MHA MDA MP7 MDB MHB                                                MHA/MHB, MDA/MDB
-adaptive mirrors       DP M12A M11A M11C M11D M11B M12B DP                                tail copies to s1 (M11A/M11B)
-                                                                                          and to s2 (M11C/M11D), M12A/M12B
-adaptive sinks         DN M14A M13 M14B DN                                                M14A/M14B about M13
-follower sinks         M7A MN7 M7B                                                        M7A/M7B about MN7
-=====================  =================================================================  ===============================
+=====================  =====  ==============  =====================
+pair                   parts  distance (um)   arrangement
+=====================  =====  ==============  =====================
+M1/M2                  4+4    0.00            cross-quad in rows 11 and 12, own wells
+ML1/ML2                4+4    6.70            interleaved
+MT1/MT2                2+2    6.70            interleaved
+MQ1/MQ2                4+4    2.10            interleaved
+MK1/MK2                2+2    2.10            interleaved
+MS1/MS2                6+6    5.10            interleaved
+MF1/MF2                1+1    3.10            beside the axis
+CT1/CT2                2+2    6.70            interleaved
+MHA/MHB                2+2    6.70            interleaved
+M10A/M10B              2+2    5.10            interleaved
+M12A/M12B              2+2    5.10            interleaved
+M11A/M11D, M11B/M11C   2+2    5.10            interleaved
+M14A/M14B              2+2    17.10           interleaved about M13 (L = 16 um)
+M7A/M7B                2+2    5.10            interleaved about MN7
+M8A/M8B                2+2    5.40            interleaved, own wells
+MDA/MDB                2+2    5.40            interleaved, own wells
+M9A/M9B                1+1    6.40            beside the axis, own wells
+MC1/MC3, MC2/MC4       2+2    7.50            interleaved, own wells (c1, c2)
+MPU1/MPU2              1+1    5.79            switches
+MG1/MG2                1+1    2.46            switches
+MS9A/MS9B              1+1    24.83           switches, outside the shared bias devices
+RS1/RS2                4+4    8.46            interleaved parts of two segments
+RL1/RL2                4+4    3.40            interleaved
+RF1/RF2                8+8    2.22            interleaved
+R14A/R14B              4+4    3.46            interleaved, R13 on the axis
+R9A/R9B                3+3    5.18            interleaved
+RD1/RD2                2+2    2.22            interleaved
+=====================  =====  ==============  =====================
 
-DP and DN are dummy devices of the array's finger size with every terminal on
-vdd or vss. The halves (a, b) of a split device keep the schematic's finger
-width: M1 (28u/1.4u, four fingers) is two halves of two 7 um fingers.
-The resistors RS1/RS2, RF1/RF2, RL1/RL2, R14A/R13/R14B, RDY/RDX and R9A/R9B
-sit side by side in the resistor row, each array with a dummy segment at each
-end tied to its ring; RD1 and RD2 are split in halves around the input pair.
+Shared devices centre on the axis: M13, MN7, R13 and the split bias devices
+(MPB, MPN, MPC, MP7, MPL, the bias resistors) at x = 0. The previous drawing
+had CT1/CT2 43.8 um apart, M12A/B 43.0, M14A/B 37.8, MHA/B 31.6, M10A/B 19.8 and
+RS1/RS2 19.1. The worst pair now is M14A/M14B at one 16.6 um part pitch; a
+cross-quad of two rows would bring it to zero for about 5 um more height.
+
+Capacitance of the pairs
+------------------------
+
+Total extracted capacitance of each net of a pair (every capacitor in
+build/extracted/benga_ota.spice that touches the net; internal nets of the
+subcircuits appear as xada_NET and xcm_NET), aim within 2%:
+
+=============  ========  ========  ==========
+pair           p (fF)    n (fF)    difference
+=============  ========  ========  ==========
+inp/inn        44.86     44.72     0.32%
+outn/outp      56.62     56.14     0.85%
+senp/senn      25.37     25.35     0.06%
+d1/d2          121.58    121.45    0.11%
+s1/s2          102.81    101.92    0.87%
+l1/l2          61.01     60.86     0.24%
+rl1/rl2        46.96     47.21     -0.53%
+rs1/rs2        36.97     36.66     0.85%
+rf1/rf2        25.87     25.57     1.13%
+xa/xb          77.76     77.28     0.62%
+ka/kb          53.27     53.18     0.16%
+ga/gb          114.79    114.99    -0.17%
+ya/yb          44.67     44.32     0.79%
+net1/net2      17.82     17.74     0.47%
+rsa/rsb        33.61     33.44     0.50%
+c1/c2          51.70     51.58     0.23%
+=============  ========  ========  ==========
+
+All sixteen pairs are within 1.2% (the previous drawing had outn 61.8 fF
+against outp 85.5 fF, and 15 of 16 pairs one-sided). What is left comes from
+the vertical order: a pair's tracks sit at mirrored heights of their row, so
+the two see the rows below and above it differently. The largest one-sided
+coupling between a pair member and a third net is s1-vss 20.4 fF against
+s2-vss 21.4 fF.
+
+The control and reference lines now couple little into the signal nets:
+on into gb 0.19 fF and into ga 0.18 fF (11.2 fF into gb before), vcm into
+outp/outn under 0.01 fF (10 fF before), vcm into senn/senp 0.17/0.13 fF,
+ibias into senp/senn under 0.01 fF (8.3 fF before); the largest ones are
+ibias into ga/gb 1.63/1.65 fF and vcm into c1/c2 1.61/1.70 fF, through the
+gates of MHA/MHB and MC2/MC4 on their own nets.
 
 Resistors
 ---------
 
 Magic's rppd generator draws bends (snake), but its extraction of such a cell
 gives one resistor from R1 to R1, both ends on one node (seen on a trial cell).
-Each rppd is therefore drawn as straight segments side by side, joined in
-series by Metal2 at the bottom and top in turn, so that both ends are at the
-top. The segment length comes from the kit's rppd model: the segments together
-equal the schematic's bent rppd (leff = (b+1) l + (2 weff/1.85 + 0.18 um) b and
-35 ohm um at each head), with the width as Magic reports it (0.63 um for
-0.625 um). Segments are 100 to 115 um long (75 um for
-R9A/R9B), so a cell holds 102 rppd in place of 242 with 25 um segments; with
-25 um segments the thd bench took 3 min at tt where the schematic takes 30 s.
+Each rppd is therefore drawn as straight segments, in parts of two segments
+joined at the bottom by Metal2; the parts of one resistor are joined in series
+from left to right on a link track of its own ("RS1~"), and its ends are the
+top heads of its outermost parts, a left-half net at its left end and its
+mirror at the right. The segment length comes from the kit's rppd model: the
+segments together equal the schematic's bent rppd (leff = (b+1) l +
+(2 weff/1.85 + 0.18 um) b and 35 ohm um at each head), with the width as Magic
+reports it (0.63 um for 0.625 um). Segments are 24.6 to 29.6 um long.
+
+Changing the circuit
+--------------------
+
+Every size is in the device table at the top of layout/benga_ota.tcl, one line
+a device: for a MOS its total W, L and finger count NF as in the schematic; for
+an rppd its W, segment length L and bends B as in the schematic and SEG, the
+number of straight segments drawn (even). Placement, rings, tracks and trunks
+follow from the table, so a new size is a one-line edit: only a new finger or
+segment count changes the number of parts, and the rows adjust their width and
+height themselves.
+
+To add a device (for example an rppd RGA in series with MDA, and RGB with MDB):
+
+1. Add its line to the device table with its nets and its partner
+   (`RGA R 0.625 25 3 4 {ga gsa vss} RGB` and `RGB R 0.625 25 3 4 {gb gsb vss} RGA`),
+   change the nets of the devices it joins (MDA's source to gsa), and
+   add new p/n nets to `pairs` (`gsa gsb`).
+2. Add it to a row with the ring of its kind: `{pair RGA RGB}` in a resistor row
+   (a MOS in a PMOS or NMOS row; `{single X}` for a shared device, `{wells A B}`
+   for PMOS on their own body).
+3. Add a track for each new net to that row's `lower` list (its partner is
+   mirrored), and for each rppd its link track (`RGA~`). A net on tracks of
+   more than one row also gets a trunk in `trunks`. `make layout` names any net
+   left without a track or trunk.
+4. Run `signoff extract signoff/benga_ota.toml benga_ota` for the LVS match and
+   `signoff run signoff/benga_ota.toml` for the rest.
 
 Changes that the drawing made to the schematic
 ----------------------------------------------
@@ -87,6 +255,9 @@ Changes that the drawing made to the schematic
 - The power-down switches MPD, MPU1, MPU2, MG1 and MG2 grew from 0.5 um to
   1 um wide: at 0.5 um their drain and source strips are under the Metal2 area
   rule (doc/failure_narrow_strips.rst). They are off while the filter runs.
+- Devices are drawn in parts of other finger widths than the schematic's
+  (MPB's 5.6 um finger as two of 2.8 um, for example); LVS merges parallel
+  parts and compares the total width.
 
 Simulating the extraction
 -------------------------

@@ -197,7 +197,6 @@ set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
 # ---------------------------------------------------------------------------
 # RULES AND HELPERS. Coordinates are Magic internal units (5 nm).
 
-proc u {um} {return [expr {int(round($um*200.0))}]}
 
 set TRACK 100          ;# Metal4 track pitch, 0.5 um (tracks 0.2 um wide)
 set TRUNK 160          ;# Metal5 trunk pitch, 0.8 um (trunks 0.3 um wide)
