@@ -26,33 +26,41 @@ set devices {
     MPB  P 5.6   5.6  1  - {ibias ibias vdd vdd}  -
     MPD  P 1     0.13 1  - {ibias on vdd vdd}     -
     MPN  P 7     5.6  1  - {nb ibias vdd vdd}     -
-    MNB  N 1.875 4    1  - {nb nb rnb vss}        -
+    MNB  N 3.75  4    1  - {nb nb rnb vss}        -
     RNB  R 0.625 25   7  8 {rnb vss vss}          -
-    MNP  N 1.875 4    1  - {pl nb rnp vss}        -
+    MNP  N 3.75  4    1  - {pl nb rnp vss}        -
     RNP  R 0.625 25   7  8 {rnp vss vss}          -
     MPL  P 6.2   5.6  1  - {pl pl rpl vdd}        -
-    RPL  R 0.625 25  15 16 {vdd rpl vss}          -
-    MNQ  N 1.875 4    1  - {pcas nb rnq vss}      -
+    RPL  R 0.625 25  23 24 {vdd rpl vss}          -
+    MNQ  N 3.75  4    1  - {pcas nb rnq vss}      -
     RNQ  R 0.625 25   7  8 {rnq vss vss}          -
     MPQ  P 0.625 10   1  - {pcas pcas rpq vdd}    -
     RPQ  R 0.625 25   7  8 {vdd rpq vss}          -
     MPC  P 7     5.6  1  - {ncas ibias vdd vdd}   -
     MNC  N 1.25  1    1  - {ncas ncas rnc vss}    -
-    RNC  R 0.625 25  23 24 {rnc vss vss}          -
+    RNC  R 0.625 23.75 19 20 {rnc vss vss}        -
+    MCA  P 0.5   20   1  - {ncas ga vdd vdd}     MCB
+    MCB  P 0.5   20   1  - {ncas gb vdd vdd}     MCA
     ML1  P 25    5.6  4  - {l1 pl rl1 vdd}        ML2
     ML2  P 25    5.6  4  - {l2 pl rl2 vdd}        ML1
-    RL1  R 1.22  25   7  8 {vdd rl1 vss}          RL2
-    RL2  R 1.22  25   7  8 {vdd rl2 vss}          RL1
+    RL1  R 1.25  25  11 12 {vdd rl1 vss}          RL2
+    RL2  R 1.25  25  11 12 {vdd rl2 vss}          RL1
     MQ1  P 20    1    4  - {outn pcas l1 vdd}     MQ2
     MQ2  P 20    1    4  - {outp pcas l2 vdd}     MQ1
-    MK1  N 10    1    2  - {outn ncas d1 vss}     MK2
-    MK2  N 10    1    2  - {outp ncas d2 vss}     MK1
-    MS1  N 11.25 4    6  - {d1 nb rs1 vss}        MS2
-    MS2  N 11.25 4    6  - {d2 nb rs2 vss}        MS1
-    RS1  R 3.75  25   7  8 {rs1 vss vss}          RS2
-    RS2  R 3.75  25   7  8 {rs2 vss vss}          RS1
-    MF1  N 0.94  2    1  - {d1 cx rf1 vss}        MF2
-    MF2  N 0.94  2    1  - {d2 cx rf2 vss}        MF1
+    MK1  N 40    1    8  - {outn ncas d1 vss}     MK2
+    MK2  N 40    1    8  - {outp ncas d2 vss}     MK1
+    MS1  N 15    4    4  - {d1 nb rs1 vss}        MS2
+    MS2  N 15    4    4  - {d2 nb rs2 vss}        MS1
+    RS1  R 2.52  25   7  8 {rs1 vss vss}          RS2
+    RS2  R 2.52  25   7  8 {rs2 vss vss}          RS1
+    MF1  N 1.875 2    1  - {d1 cx rf1 vss}        MF2
+    MF2  N 1.875 2    1  - {d2 cx rf2 vss}        MF1
+    MFS1 N 6     2    1  - {d1 cxs rfs1 vss}      MFS2
+    MFS2 N 6     2    1  - {d2 cxs rfs2 vss}      MFS1
+    RFS1 R 1.0   25   7  8 {rfs1 vss vss}         RFS2
+    RFS2 R 1.0   25   7  8 {rfs2 vss vss}         RFS1
+    RLAG R 0.625 25  47 48 {cx cxs vss}           -
+    MCL  H 28    28   1  - {vdd cxs vdd vdd}      -
     RF1  R 0.625 25  15 16 {rf1 vss vss}          RF2
     RF2  R 0.625 25  15 16 {rf2 vss vss}          RF1
     MT1  P 14    5.6  2  - {s1 ibias vdd vdd}     MT2
@@ -85,24 +93,28 @@ set devices {
     M11D P 2.5   4    1  - {s2 gb vdd vdd}        M11A
     M12A P 2.5   4    1  - {nd ga vdd vdd}        M12B
     M12B P 2.5   4    1  - {nd gb vdd vdd}        M12A
-    M14A N 7.5   16   1  - {d1 nd rsa vss}        M14B
-    M14B N 7.5   16   1  - {d2 nd rsb vss}        M14A
-    M13  N 7.5   16   1  - {nd nd rd vss}         -
-    R14A R 1.25  24   7  8 {rsa vss vss}          R14B
-    R14B R 1.25  24   7  8 {rsb vss vss}          R14A
-    R13  R 1.25  24   7  8 {rd vss vss}           -
+    M14A N 30    8    1  - {d1 nd rsa vss}        M14B
+    M14B N 30    8    1  - {d2 nd rsb vss}        M14A
+    M13  N 30    8    1  - {nd nd rd vss}         -
+    R14A R 2.5   24   7  8 {rsa vss vss}          R14B
+    R14B R 2.5   24   7  8 {rsb vss vss}          R14A
+    R13  R 2.5   24   7  8 {rd vss vss}           -
     MS9A N 1     0.13 1  - {net1 on vss vss}      MS9B
     MS9B N 1     0.13 1  - {net2 on vss vss}      MS9A
     MG1  P 1     0.13 1  - {ga on vdd vdd}        MG2
     MG2  P 1     0.13 1  - {gb on vdd vdd}        MG1
-    CT1  P 7     5.6  1  - {c1 ibias vdd vdd}     CT2
-    CT2  P 7     5.6  1  - {c2 ibias vdd vdd}     CT1
-    MC1  P 5     1    1  - {cy senp c1 c1}        MC3
-    MC2  P 5     1    1  - {cx vcm c1 c1}         MC4
-    MC3  P 5     1    1  - {cy senn c2 c2}        MC1
-    MC4  P 5     1    1  - {cx vcm c2 c2}         MC2
-    MDY  N 0.94  2    1  - {cy cy ry vss}         -
-    MDX  N 0.94  2    1  - {cx cx rx vss}         -
+    CT1A P 3.5   5.6  1  - {c1a ibias vdd vdd}    CT2A
+    CT1B P 3.5   5.6  1  - {c1b ibias vdd vdd}    CT2B
+    CT2A P 3.5   5.6  1  - {c2a ibias vdd vdd}    CT1A
+    CT2B P 3.5   5.6  1  - {c2b ibias vdd vdd}    CT1B
+    RC1  R 0.625 25  31 32 {c1a c1b vss}          RC2
+    RC2  R 0.625 25  31 32 {c2a c2b vss}          RC1
+    MC1  P 5     1    1  - {cy senp c1a c1a}      MC3
+    MC2  P 5     1    1  - {cx vcm c1b c1b}       MC4
+    MC3  P 5     1    1  - {cy senn c2a c2a}      MC1
+    MC4  P 5     1    1  - {cx vcm c2b c2b}       MC2
+    MDY  N 3.75  2    1  - {cy cy ry vss}         -
+    MDX  N 3.75  2    1  - {cx cx rx vss}         -
     RDY  R 0.625 25   7  8 {ry vss vss}           -
     RDX  R 0.625 25   7  8 {rx vss vss}           -
 }

@@ -253,7 +253,7 @@ l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=15
+b=31
 m=1
 }
 N 1250 -230 1250 -250 {lab=c1a}
@@ -266,14 +266,14 @@ l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=15
+b=31
 m=1
 }
 N 1450 -230 1450 -250 {lab=c2a}
 C {lab_pin.sym} 1450 -250 0 1 {name=l913 sig_type=std_logic lab=c2a}
 N 1450 -170 1450 -150 {lab=c2b}
 C {lab_pin.sym} 1450 -150 0 1 {name=l914 sig_type=std_logic lab=c2b}
-T {Each pair has split tails with two unit resistors
-between its sources, so it senses about +-150 mV
-linearly and keeps its loop gain at the full-scale
-peak (about 52 mV across RC at balance).} 1150 -80 0 0 0.25 0.25 {}
+T {Each pair has split tails with four unit resistors
+(337 kOhm) between its sources, so it stays linear
+over the +-100 mV of each output at the full-scale
+peak, at ss_cold too.} 1150 -80 0 0 0.25 0.25 {}

@@ -215,7 +215,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1340 -220 0 1 {name=RS1
-w=2.5u
+w=2.52u
 l=25u
 model=rppd
 body=vss
@@ -292,7 +292,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2440 -220 0 0 {name=RS2
-w=2.5u
+w=2.52u
 l=25u
 model=rppd
 body=vss
@@ -847,25 +847,25 @@ N 0 530 0 510 {lab=cx}
 C {lab_pin.sym} 0 510 0 1 {name=l913 sig_type=std_logic lab=cx}
 N 0 590 0 610 {lab=cxs}
 C {lab_pin.sym} 0 610 0 1 {name=l914 sig_type=std_logic lab=cxs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 560 0 0 {name=MCL
-l=28u
-w=28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 560 0 0 {name=MCL
+l=20u
+w=20u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-N 200 590 200 610 {lab=vdd}
-C {lab_pin.sym} 200 610 0 1 {name=l915 sig_type=std_logic lab=vdd}
+N 200 590 200 610 {lab=vss}
+C {lab_pin.sym} 200 610 0 1 {name=l915 sig_type=std_logic lab=vss}
 N 160 560 140 560 {lab=cxs}
 C {lab_pin.sym} 140 560 0 0 {name=l916 sig_type=std_logic lab=cxs}
-N 200 530 200 510 {lab=vdd}
-C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vdd}
-N 200 560 220 560 {lab=vdd}
-C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vdd}
+N 200 530 200 510 {lab=vss}
+C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vss}
+N 200 560 220 560 {lab=vss}
+C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vss}
 T {MFS1/MFS2 take 1.6 times the cx diode's current through the lag RLAG and MCL
-(a 28/28 thick-oxide PMOS gate, which
-leaks no gate current into RLAG), so the loop keeps its full DC gain for the output
+(a 20/20 NMOS gate at about 0.3 V, which
+leaks little into RLAG), so the loop keeps its full DC gain for the output
 common mode while only MF1/MF2 (half the diode's current) act above the
 lag corner. Together they are 2.1 times the diode, about 30% of the fold sinks.} -560 800 0 0 0.25 0.25 {}
 T {CASCODE BIAS FOLLOWS THE ADAPTIVE CURRENT} 500 420 0 0 0.4 0.4 {}
