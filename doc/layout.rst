@@ -19,14 +19,14 @@ Figures below come from `signoff run signoff/benga_ota.toml` and
 `signoff extract signoff/benga_ota.toml benga_ota` on the drawn cell in the
 working tree on 2026-12-23: SIGNOFF PASS, with zero DRC errors in the kit's
 KLayout deck, an LVS match, the LEF check passed, the planted fault caught and
-gm_linear 361.6 mVpp on the extraction at tt.
+gm_linear 390.4 mVpp on the extraction at tt (367.9 with the previous drawing).
 
 =========================  ===========================================
 figure                     value
 =========================  ===========================================
-boundary                   109.88 by 179.58 um
-benga_ota.area_um2         19732 (goal: at most 20000)
-benga_ota.wiring_fF        3447 (4202 in the previous drawing)
+boundary                   109.88 by 181.68 um
+benga_ota.area_um2         19963 (goal: at most 20000)
+benga_ota.wiring_fF        3162 (4202 in the previous drawing)
 =========================  ===========================================
 
 Plan
@@ -47,14 +47,14 @@ row    ring  devices, outer end to axis (left half)                     width x 
 2      vss   RNB, RNP, RNQ, RPQ, RPL, RNC, RDY, RDX (shared)            100.3 x 28.1       75.7
 3      vss   M14A/M14B, M13                                             107.0 x 5.7        93.1
 4      vss   MS1/MS2, MF1/MF2                                           77.8 x 5.8         99.2
-5      vss   MK1/MK2, M7A/M7B, MN7 on the axis                          38.3 x 6.9         105.9
+5      vss   MK1/MK2, M7A/M7B, MN7 on the axis                          28.1 x 6.9         105.9
 6      vss   MS9A/MS9B; MNB MNP MNQ MNC MDY MDX on the axis             30.4 x 8.8         114.2
-7      vdd   M10A/M10B, M12A/M12B, MPC, MP7, MPL, MPQ on the axis       102.5 x 9.3        123.8
-8      vdd   MHA/MHB, CT1/CT2, MPB, MPN                                 94.0 x 6.1         131.8
-9      vdd   ML1/ML2, MT1/MT2                                           94.0 x 9.6         140.0
-10     vdd   MQ1/MQ2, M11A/M11D, M11B/M11C, MPU2/MPU1, MG1/MG2, MPD     69.9 x 9.3         149.8
-11     own   wells: M1/M2 (first half), M8A/M8B, M9A/M9B                54.5 x 9.6         161.4
-12     own   wells: MC1 MC2 / MC3 MC4, MDA/MDB, M2/M1 (second half)      71.7 x 10.3        173.5
+7      vdd   MPC, MP7, M12A/M12B, M10A/M10B; MPL, MPQ on the axis       78.6 x 9.3         123.8
+8      vdd   MHA/MHB, CT1/CT2, MPN; MPB on the axis                     87.3 x 8.2         132.9
+9      vdd   ML1/ML2, MT1/MT2                                           94.0 x 9.6         142.1
+10     vdd   MQ1/MQ2, MPU2/MPU1, M11A/M11D, M11B/M11C, MG1/MG2, MPD     49.5 x 9.3         151.9
+11     own   wells: M1/M2 (first half), M8A/M8B, M9A/M9B                43.7 x 9.6         163.5
+12     own   wells: M2/M1 (second half), MDA/MDB, MC1 MC2 / MC3 MC4      45.9 x 10.3        175.6
 =====  ====  =========================================================  =================  ===========
 
 Widths are inside the rings; heights are the row's extent with its tracks.
@@ -67,10 +67,16 @@ Widths are inside the rings; heights are the row's extent with its tracks.
   ga/gb, and MC1 MC2 on c1, MC3 MC4 on c2. These wells are 1.9 um apart, and
   1.9 um or more from the vdd well (NW.b1 asks 1.8 um).
 - A pair alternates, A B A B, one part each: a MOS of NF fingers is drawn in NF
-  one-finger parts, a one-finger MOS of 2 um or more in two halves, an rppd of
+  one-finger parts, a one-finger MOS of 7 um or more in two halves, an rppd of
   SEG segments in SEG/2 parts of two segments joined at the bottom. The left
   half holds as many items as A has parts, so the whole row holds every part of
-  A and of B.
+  A and of B. A pair of one part each is drawn as a part and its mirror image.
+- Narrower one-finger devices keep the schematic's finger width. Halving every
+  one-finger device of 2 um or more (M11, M12, MDA, M7A, M8A, M10A, MC1 among
+  them) gave 4% less Gm and took gm_linear at ss_cold from 330.0 to 269.5 mVpp
+  (narrow-width effect in the kit's model); with halves at 7 um and up only it
+  is 347.6 mVpp at ss_cold, 390.4 at tt and 418.6 at ff_hot, against 330.0,
+  367.9 and 391.2 with the previous drawing.
 - Every row with a shared ring has a dummy at each end, the size of the
   outermost part (L of 1 um in row 3, where L is 16 um, and in rows 6 and 10,
   whose outermost parts are the 0.13 um switches); the resistor rows have a
@@ -113,7 +119,7 @@ Metal5     trunks, 0.3 um wide at a 0.8 um pitch, over everything
   track of on, vcm and ibias, and vss trunks on both sides of their trunks.
 - Ports are labelled on Metal5 at the top edge, left to right
   inp outn senp vdd vss vcm vss ibias vss on vss ibias vss vcm vss vdd senn outp
-  inn (x = -32.0 to 32.0 um). The boundary (FIXED_BBOX, written as prBoundary)
+  inn. The boundary (FIXED_BBOX, written as prBoundary)
   is the box of all shapes 0.3 um out, its top at the ports' ends. The LEF is a
   CLASS BLOCK of the boundary's size, every pin on Metal5 at the top edge and
   the rest obstructed.
@@ -137,16 +143,18 @@ MS1/MS2                6+6    5.10            interleaved
 MF1/MF2                1+1    3.10            beside the axis
 CT1/CT2                2+2    6.70            interleaved
 MHA/MHB                2+2    6.70            interleaved
-M10A/M10B              2+2    5.10            interleaved
-M12A/M12B              2+2    5.10            interleaved
-M11A/M11D, M11B/M11C   2+2    5.10            interleaved
 M14A/M14B              2+2    17.10           interleaved about M13 (L = 16 um)
-M7A/M7B                2+2    5.10            interleaved about MN7
-M8A/M8B                2+2    5.40            interleaved, own wells
-MDA/MDB                2+2    5.40            interleaved, own wells
+M10A/M10B              1+1    22.90           mirrored, beside MPL and MPQ on the axis
+M12A/M12B              1+1    33.10           mirrored
+M11B/M11C              1+1    8.79            mirrored
+M11A/M11D              1+1    18.99           mirrored
+M7A/M7B                1+1    10.20           mirrored about MN7
+M8A/M8B                1+1    18.20           mirrored, own wells
+MDA/MDB                1+1    20.40           mirrored, own wells
 M9A/M9B                1+1    6.40            beside the axis, own wells
-MC1/MC3, MC2/MC4       2+2    7.50            interleaved, own wells (c1, c2)
-MPU1/MPU2              1+1    5.79            switches
+MC1/MC3                1+1    9.60            mirrored, own wells (c1, c2)
+MC2/MC4                1+1    5.40            beside the axis, own wells
+MPU1/MPU2              1+1    26.19           switches
 MG1/MG2                1+1    2.46            switches
 MS9A/MS9B              1+1    24.83           switches, outside the shared bias devices
 RS1/RS2                4+4    8.46            interleaved parts of two segments
@@ -160,8 +168,10 @@ RD1/RD2                2+2    2.22            interleaved
 Shared devices centre on the axis: M13, MN7, R13 and the split bias devices
 (MPB, MPN, MPC, MP7, MPL, the bias resistors) at x = 0. The previous drawing
 had CT1/CT2 43.8 um apart, M12A/B 43.0, M14A/B 37.8, MHA/B 31.6, M10A/B 19.8 and
-RS1/RS2 19.1. The worst pair now is M14A/M14B at one 16.6 um part pitch; a
-cross-quad of two rows would bring it to zero for about 5 um more height.
+RS1/RS2 19.1. The one-finger pairs under 7 um are mirrored, not interleaved,
+since splitting them moves Gm (above); the farthest is M12A/M12B at 33.1 um.
+M14A/M14B are one 16.6 um part pitch apart; a cross-quad of two rows would
+bring them to zero for about 5 um more height.
 
 Capacitance of the pairs
 ------------------------
@@ -173,37 +183,37 @@ subcircuits appear as xada_NET and xcm_NET), aim within 2%:
 =============  ========  ========  ==========
 pair           p (fF)    n (fF)    difference
 =============  ========  ========  ==========
-inp/inn        44.86     44.72     0.32%
-outn/outp      56.62     56.14     0.85%
-senp/senn      25.37     25.35     0.06%
-d1/d2          121.58    121.45    0.11%
-s1/s2          102.81    101.92    0.87%
-l1/l2          61.01     60.86     0.24%
-rl1/rl2        46.96     47.21     -0.53%
-rs1/rs2        36.97     36.66     0.85%
+inp/inn        40.66     40.41     0.60%
+outn/outp      48.63     49.25     -1.28%
+senp/senn      11.30     11.29     0.13%
+d1/d2          121.20    121.02    0.15%
+s1/s2          93.87     93.31     0.59%
+l1/l2          54.92     54.95     -0.05%
+rl1/rl2        47.05     47.30     -0.53%
+rs1/rs2        36.97     36.65     0.87%
 rf1/rf2        25.87     25.57     1.13%
-xa/xb          77.76     77.28     0.62%
-ka/kb          53.27     53.18     0.16%
-ga/gb          114.79    114.99    -0.17%
-ya/yb          44.67     44.32     0.79%
-net1/net2      17.82     17.74     0.47%
+xa/xb          43.46     42.94     1.22%
+ka/kb          30.74     30.74     -0.01%
+ga/gb          62.60     62.98     -0.60%
+ya/yb          44.11     43.77     0.78%
+net1/net2      17.77     17.71     0.37%
 rsa/rsb        33.61     33.44     0.50%
-c1/c2          51.70     51.58     0.23%
+c1/c2          34.96     34.86     0.28%
 =============  ========  ========  ==========
 
-All sixteen pairs are within 1.2% (the previous drawing had outn 61.8 fF
+All sixteen pairs are within 1.3% (the previous drawing had outn 61.8 fF
 against outp 85.5 fF, and 15 of 16 pairs one-sided). What is left comes from
 the vertical order: a pair's tracks sit at mirrored heights of their row, so
 the two see the rows below and above it differently. The largest one-sided
-coupling between a pair member and a third net is s1-vss 20.4 fF against
-s2-vss 21.4 fF.
+coupling between a pair member and a third net is s2-vss 16.9 fF against
+s1-vss 16.0 fF.
 
 The control and reference lines now couple little into the signal nets:
-on into gb 0.19 fF and into ga 0.18 fF (11.2 fF into gb before), vcm into
-outp/outn under 0.01 fF (10 fF before), vcm into senn/senp 0.17/0.13 fF,
-ibias into senp/senn under 0.01 fF (8.3 fF before); the largest ones are
-ibias into ga/gb 1.63/1.65 fF and vcm into c1/c2 1.61/1.70 fF, through the
-gates of MHA/MHB and MC2/MC4 on their own nets.
+on into gb and ga 0.20 fF each (11.2 fF into gb before), vcm into
+outp/outn under 0.05 fF (10 fF before), vcm into senn 0.05 fF,
+ibias into senp/senn under 0.05 fF (8.3 fF before); the largest ones are
+ibias into ga/gb 1.62/1.57 fF and vcm into c1/c2 1.23/1.27 fF, through the
+devices MHA/MHB and MC2/MC4 that join them.
 
 Resistors
 ---------
@@ -256,7 +266,7 @@ Changes that the drawing made to the schematic
   1 um wide: at 0.5 um their drain and source strips are under the Metal2 area
   rule (doc/failure_narrow_strips.rst). They are off while the filter runs.
 - Devices are drawn in parts of other finger widths than the schematic's
-  (MPB's 5.6 um finger as two of 2.8 um, for example); LVS merges parallel
+  (MPN's 7 um finger as two of 3.5 um, for example); LVS merges parallel
   parts and compares the total width.
 
 Simulating the extraction

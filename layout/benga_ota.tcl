@@ -19,8 +19,10 @@ units internal
 #   rppd: name R   W  L  B (bends)   SEG (straight segments drawn)  {end end body}   partner
 # The partner is the device that the mirror puts where this one is; "-" for a
 # device shared by both halves. A MOS is drawn in NF parts of one finger, or in
-# two halves of one finger when NF is 1 and W is 2 um or more; an rppd in SEG/2
-# parts of two segments joined at the bottom.
+# two halves of one finger when NF is 1 and W is 7 um or more (narrower fingers
+# would move Gm and its flat range through the narrow-width effect: halving every
+# one-finger device of 2 um or more took gm_linear at ss_cold from 330 to 269
+# mVpp); an rppd in SEG/2 parts of two segments joined at the bottom.
 
 set devices {
     MPB  P 5.6   5.6  1  - {ibias ibias vdd vdd}  -
@@ -158,7 +160,7 @@ set rows {
         dummyl 1
         tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
     }
-    {P {pair M10A M10B} {pair M12A M12B} {single MPC} {single MP7} {single MPL} {single MPQ}} {
+    {P {single MPC} {single MP7} {pair M12A M12B} {pair M10A M10B} {single MPL} {single MPQ}} {
         lower {{vdd} {xa} {ga} {vss*}}
         centre {{nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq}}
     }
@@ -170,14 +172,14 @@ set rows {
         lower {{vdd} {l1} {rl1} {s1} {vss*}}
         centre {{ibias} {vss*} {pl}}
     }
-    {P {pair MQ1 MQ2} {pair M11A M11D} {pair M11B M11C} {pair MPU2 MPU1} {pair MG1 MG2} {single MPD}} {
+    {P {pair MQ1 MQ2} {pair MPU2 MPU1} {pair M11A M11D} {pair M11B M11C} {pair MG1 MG2} {single MPD}} {
         tracks {{vdd} {outn} {l1} {s1} {vss*} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
     }
     {P {wells M1 M2 half} {wells M8A M8B} {wells M9A M9B}} {
         lower {{s1} {d1} {inp} {ka} {xa} {ya}}
         centre {{net1 net2}}
     }
-    {P {wells {MC1 MC2} {MC3 MC4}} {wells MDA MDB} {wells M2 M1 half}} {
+    {P {wells M2 M1 half} {wells MDA MDB} {wells {MC1 MC2} {MC3 MC4}}} {
         lower {{s1} {d1} {inp} {ka} {ga} {c1} {senp}}
         centre {{vss*} {cy} {cx} {vss*} {vcm} {vss*}}
     }
@@ -234,7 +236,7 @@ proc parts {name} {
         return [expr {$seg/2}]
     }
     if {$n >= 2} {return $n}
-    if {$w >= 2.0} {return 2}
+    if {$w >= 7.0} {return 2}
     return 1
 }
 proc finger_w {name} {

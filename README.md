@@ -61,7 +61,7 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst cas
 
 The drawn cell, from `signoff run signoff/benga_ota.toml` in the same run, has zero DRC errors in the kit's KLayout deck and an LVS match.
 That run had the previous drawing, of 73022 um2 (234 by 312 um), 4202 fF of extracted wiring and gm_linear 367.9 mVpp at tt on the extraction.
-The cell is now redrawn as one half and its mirror: benga_ota.area_um2 = 19732 (109.88 by 179.58 um), benga_ota.wiring_fF = 3447, gm_linear 361.6 mVpp at tt, SIGNOFF PASS on signoff/benga_ota.toml (doc/layout.rst).
+The cell is now redrawn as one half and its mirror: benga_ota.area_um2 = 19963 (109.88 by 181.68 um), benga_ota.wiring_fF = 3162, gm_linear 390.4 mVpp at tt, SIGNOFF PASS on signoff/benga_ota.toml (doc/layout.rst).
 
 At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (the run above) give:
 
