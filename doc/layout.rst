@@ -237,8 +237,8 @@ a device: for a MOS its total W, L and finger count NF as in the schematic; for
 an rppd its W, segment length L and bends B as in the schematic and SEG, the
 number of straight segments drawn (even). Placement, rings, tracks and trunks
 follow from the table, so a new size is a one-line edit: only a new finger or
-segment count changes the number of parts, and the rows adjust their width and
-height themselves.
+segment count, or a one-finger W that crosses 7 um, changes the number of
+parts, and the rows adjust their width and height themselves.
 
 To add a device (for example an rppd RGA in series with MDA, and RGB with MDB):
 
