@@ -20,13 +20,6 @@ VDIG dvdd 0 {vdd}
 * DC DIFFERENTIAL INPUT
 VSIG sig 0 {vdiff}
 
-* OPERATING POINT GUESS
-* A direct operating point at the peak can settle on an unstable equilibrium
-* with every output common mode far off vcm at ss_cold, so the solver starts
-* from the nodes' expected values.
-.nodeset v(outph)={0.375*vdd+vdiff/2} v(outnh)={0.375*vdd-vdiff/2} v(aph)={0.375*vdd} v(anh)={0.375*vdd}
-.nodeset v(outpl)={0.375*vdd+vdiff/2} v(outnl)={0.375*vdd-vdiff/2} v(apl)={0.375*vdd} v(anl)={0.375*vdd}
-
 * DIGITAL PINS
 VON pinon 0 {vdd}
 XDON on pinon dvdd 0 sg13g2_buf_1

@@ -61,8 +61,8 @@ set devices {
     MFS2 N 6     2    1  - {d2 cxs rfs2 vss}      MFS1
     RFS1 R 1.0   25   7  8 {rfs1 vss vss}         RFS2
     RFS2 R 1.0   25   7  8 {rfs2 vss vss}         RFS1
-    RLAG R 0.625 25  47 48 {cx cxs vss}           -
-    MCL  H 28    28   1  - {vdd cxs vdd vdd}      -
+    RLAG R 0.625 25  15 16 {cx cxs vss}           -
+    MCL  N 34    34   1  - {vss cxs vss vss}      -
     RF1  R 0.625 25  15 16 {rf1 vss vss}          RF2
     RF2  R 0.625 25  15 16 {rf2 vss vss}          RF1
     MT1  P 14    5.6  2  - {s1 ibias vdd vdd}     MT2
@@ -124,7 +124,7 @@ set devices {
 # The nets of the two halves, each with its mirror image.
 set pairs {
     inp inn  outn outp  senp senn  d1 d2  s1 s2  l1 l2  rl1 rl2  rs1 rs2  rf1 rf2
-    xa xb  ka kb  ga gb  ya yb  net1 net2  rsa rsb  c1 c2
+    xa xb  ka kb  ga gb  ya yb  net1 net2  rsa rsb  c1a c2a  c1b c2b  rfs1 rfs2
 }
 
 # ---------------------------------------------------------------------------
@@ -148,36 +148,36 @@ set rows {
         lower {{vss} {RS1~} {R9A~} {RD1~} {rs1} {xa} {ya} {s1}}
         centre {{sm}}
     }
-    {R {pair RL1 RL2} {pair RF1 RF2} {pair R14A R14B} {single R13}} {
-        lower {{vss} {RL1~} {RF1~} {R14A~} {vdd} {rl1} {rf1} {rsa} {rd}}
+    {R {pair RL1 RL2} {pair RF1 RF2} {pair RFS1 RFS2} {pair RC1 RC2} {pair R14A R14B} {single R13}} {
+        lower {{vss} {RL1~} {RF1~} {RFS1~} {RC1~} {R14A~} {vdd} {rl1} {rf1} {rfs1} {c1a} {c1b} {rsa} {rd}}
         centre {{R13~}}
     }
-    {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX}} {
-        tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
+    {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX} {single RLAG}} {
+        tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {RLAG~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {cx} {cxs} {vss}}
     }
     {N {pair M14A M14B} {single M13}} {
         dummyl 1
         lower {{vss} {d1} {rsa} {nd}}
         centre {{rd}}
     }
-    {N {pair MS1 MS2} {pair MF1 MF2}} {
-        lower {{vss} {rs1} {d1} {rf1} {nb}}
-        centre {{cx}}
+    {N {pair MS1 MS2} {pair MF1 MF2} {pair MFS1 MFS2}} {
+        lower {{vss} {rs1} {d1} {rf1} {rfs1} {nb}}
+        centre {{cx} {cxs}}
     }
     {N {pair MK1 MK2} {pair M7A M7B} {single MN7}} {
         lower {{vss} {outn} {d1} {ka} {ncas}}
         centre {{n7}}
     }
-    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}} {
+    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX} {single MCL}} {
         dummyl 1
-        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
+        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {cxs} {vss*} {on} {vss*}}
     }
-    {P {single MPC} {single MP7} {pair M12A M12B} {pair M10A M10B} {single MPL} {single MPQ}} {
+    {P {single MPC} {single MP7} {pair MCA MCB} {pair M12A M12B} {pair M10A M10B} {single MPL} {single MPQ}} {
         lower {{vdd} {xa} {ga} {vss*}}
         centre {{nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq}}
     }
-    {P {pair MHA MHB} {pair CT1 CT2} {single MPB} {single MPN}} {
-        lower {{vdd} {ga} {c1} {vss*}}
+    {P {pair MHA MHB} {pair CT1A CT2A} {pair CT1B CT2B} {single MPB} {single MPN}} {
+        lower {{vdd} {ga} {c1a} {c1b} {vss*}}
         centre {{nb} {vss*} {ibias}}
     }
     {P {pair ML1 ML2} {pair MT1 MT2}} {
@@ -191,8 +191,8 @@ set rows {
         lower {{s1} {d1} {inp} {ka} {xa} {ya}}
         centre {{net1 net2}}
     }
-    {P {wells M2 M1 half} {wells MDA MDB} {wells {MC1 MC2} {MC3 MC4}}} {
-        lower {{s1} {d1} {inp} {ka} {ga} {c1} {senp}}
+    {P {wells M2 M1 half} {wells MDA MDB} {wells MC2 MC4} {wells MC1 MC3}} {
+        lower {{s1} {d1} {inp} {ka} {ga} {c1a} {c1b} {senp}}
         centre {{vss*} {cy} {cx} {vss*} {vcm} {vss*}}
     }
 }
@@ -203,8 +203,8 @@ set rows {
 # inp outn senp ... vdd vss vcm vss ibias vss on vss ibias ... senn outp inn.
 set trunks {
     on vss ibias vss vcm vss vdd
-    nb pl pcas ncas cx cy nd n7 sm rd rnb rnp rnq rpq rpl rnc ry rx
-    ga ka xa ya net1 c1 rs1 rsa rf1 rl1 l1 s1 d1 senp outn inp
+    nb pl pcas ncas cx cxs cy nd n7 sm rd rnb rnp rnq rpq rpl rnc ry rx
+    ga ka xa ya net1 c1a c1b rs1 rsa rf1 rfs1 rl1 l1 s1 d1 senp outn inp
 }
 set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
 

@@ -840,7 +840,7 @@ l=25u
 model=rppd
 body=vss
 spiceprefix=X
-b=47
+b=15
 m=1
 }
 N 0 530 0 510 {lab=cx}
@@ -848,8 +848,8 @@ C {lab_pin.sym} 0 510 0 1 {name=l913 sig_type=std_logic lab=cx}
 N 0 590 0 610 {lab=cxs}
 C {lab_pin.sym} 0 610 0 1 {name=l914 sig_type=std_logic lab=cxs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 560 0 0 {name=MCL
-l=20u
-w=20u
+l=34u
+w=34u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -864,7 +864,7 @@ C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vss}
 N 200 560 220 560 {lab=vss}
 C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vss}
 T {MFS1/MFS2 take 1.6 times the cx diode's current through the lag RLAG and MCL
-(a 20/20 NMOS gate at about 0.3 V, which
+(a 34/34 NMOS gate at about 0.3 V, which
 leaks little into RLAG), so the loop keeps its full DC gain for the output
 common mode while only MF1/MF2 (half the diode's current) act above the
 lag corner. Together they are 2.1 times the diode, about 30% of the fold sinks.} -560 800 0 0 0.25 0.25 {}
