@@ -41,8 +41,8 @@ set devices {
     MPC  P 7     5.6  1  - {ncas ibias vdd vdd}   -
     MNC  N 1.25  1    1  - {ncas ncas rnc vss}    -
     RNC  R 0.625 23.75 19 20 {rnc vss vss}        -
-    MCA  P 0.5   20   1  - {ncas ga vdd vdd}     MCB
-    MCB  P 0.5   20   1  - {ncas gb vdd vdd}     MCA
+    MCA  P 0.25  10   1  - {ncas ga vdd vdd}     MCB
+    MCB  P 0.25  10   1  - {ncas gb vdd vdd}     MCA
     ML1  P 25    5.6  4  - {l1 pl rl1 vdd}        ML2
     ML2  P 25    5.6  4  - {l2 pl rl2 vdd}        ML1
     RL1  R 1.25  25  11 12 {vdd rl1 vss}          RL2
@@ -62,7 +62,7 @@ set devices {
     RFS1 R 1.0   25   7  8 {rfs1 vss vss}         RFS2
     RFS2 R 1.0   25   7  8 {rfs2 vss vss}         RFS1
     RLAG R 0.625 25  15 16 {cx cxs vss}           -
-    MCL  N 34    34   1  - {vss cxs vss vss}      -
+    MCL  N 68    17   4  - {vss cxs vss vss}      -
     RF1  R 0.625 25  15 16 {rf1 vss vss}          RF2
     RF2  R 0.625 25  15 16 {rf2 vss vss}          RF1
     MT1  P 14    5.6  2  - {s1 ibias vdd vdd}     MT2
@@ -144,16 +144,23 @@ set pairs {
 # dummies, um), shift (the tracks moved up by this many half pitches).
 
 set rows {
-    {R {pair RS1 RS2} {pair R9A R9B} {pair RD1 RD2}} {
-        lower {{vss} {RS1~} {R9A~} {RD1~} {rs1} {xa} {ya} {s1}}
+    {R {pair RS1 RS2} {pair RFS1 RFS2} {pair R9A R9B} {pair RD1 RD2}} {
+        lower {{vss} {RS1~} {RFS1~} {R9A~} {RD1~} {rs1} {rfs1} {xa} {ya} {s1}}
         centre {{sm}}
     }
-    {R {pair RL1 RL2} {pair RF1 RF2} {pair RFS1 RFS2} {pair RC1 RC2} {pair R14A R14B} {single R13}} {
-        lower {{vss} {RL1~} {RF1~} {RFS1~} {RC1~} {R14A~} {vdd} {rl1} {rf1} {rfs1} {c1a} {c1b} {rsa} {rd}}
+    {R {pair RC1 RC2} {single RLAG}} {
+        lower {{vss} {RC1~} {c1a} {c1b}}
+        centre {{RLAG~} {cx} {cxs}}
+    }
+    {R {pair RL1 RL2} {pair RF1 RF2}} {
+        lower {{vss} {RL1~} {RF1~} {vdd} {rl1} {rf1}}
+    }
+    {R {pair R14A R14B} {single R13}} {
+        lower {{vss} {R14A~} {rsa} {rd}}
         centre {{R13~}}
     }
-    {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX} {single RLAG}} {
-        tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {RLAG~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {cx} {cxs} {vss}}
+    {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX}} {
+        tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
     }
     {N {pair M14A M14B} {single M13}} {
         dummyl 1
@@ -168,9 +175,12 @@ set rows {
         lower {{vss} {outn} {d1} {ka} {ncas}}
         centre {{n7}}
     }
-    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX} {single MCL}} {
+    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}} {
         dummyl 1
-        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {cxs} {vss*} {on} {vss*}}
+        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
+    }
+    {N {single MCL}} {
+        tracks {{vss} {cxs} {vss}}
     }
     {P {single MPC} {single MP7} {pair MCA MCB} {pair M12A M12B} {pair M10A M10B} {single MPL} {single MPQ}} {
         lower {{vdd} {xa} {ga} {vss*}}

@@ -848,9 +848,9 @@ C {lab_pin.sym} 0 510 0 1 {name=l913 sig_type=std_logic lab=cx}
 N 0 590 0 610 {lab=cxs}
 C {lab_pin.sym} 0 610 0 1 {name=l914 sig_type=std_logic lab=cxs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 560 0 0 {name=MCL
-l=34u
-w=34u
-ng=1
+l=17u
+w=68u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -864,14 +864,14 @@ C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vss}
 N 200 560 220 560 {lab=vss}
 C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vss}
 T {MFS1/MFS2 take 1.6 times the cx diode's current through the lag RLAG and MCL
-(a 34/34 NMOS gate at about 0.3 V, which
+(a 68/17 NMOS gate at about 0.3 V, which
 leaks little into RLAG), so the loop keeps its full DC gain for the output
 common mode while only MF1/MF2 (half the diode's current) act above the
 lag corner. Together they are 2.1 times the diode, about 30% of the fold sinks.} -560 800 0 0 0.25 0.25 {}
 T {CASCODE BIAS FOLLOWS THE ADAPTIVE CURRENT} 500 420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 560 0 0 {name=MCA
-l=20u
-w=0.5u
+l=10u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -886,8 +886,8 @@ C {lab_pin.sym} 600 510 0 1 {name=l921 sig_type=std_logic lab=vdd}
 N 600 560 620 560 {lab=vdd}
 C {lab_pin.sym} 620 560 0 1 {name=l922 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 560 0 0 {name=MCB
-l=20u
-w=0.5u
+l=10u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_pmos
