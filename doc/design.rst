@@ -133,6 +133,16 @@ At idle the adaptive block adds 0.87 uA to each tail, which gives the 2.11 uA in
 Fold and output
 ~~~~~~~~~~~~~~~
 
+The fold was changed for headroom at the full-scale peak, and the sizes below this paragraph describe the circuit before that change (`Fold stack at the full-scale peak <failure_fold_stack.rst>`__).
+The schematics now hold these changes:
+
+- MK1/MK2 are 40/1 (eight fingers) and MS1/MS2 are 15/4 (four fingers) on RS1/RS2 of 2.52 um, both in weak inversion, with the nb devices MNB, MNP and MNQ at 3.75/4.
+- The ncas resistor RNC has 20 segments of 23.75 um, which puts d1/d2 at 0.22 V at tt.
+- MCA/MCB (0.25/10) copy 1/25 of the adaptive current into the ncas diode, so the cascode gates rise with the adaptive current at the peak.
+- The common-mode share is 2.1 times the cx diode, about 30% of the fold sinks. MF1/MF2 (1.875/2 on two unit resistors) are the fast part, and MFS1/MFS2 (6/2 on RFS1/RFS2 of 1 um) see cx through the lag RLAG (two units) and the gate MCL (68/17, four fingers).
+- The sense pairs of benga_cmfb have split tails (CT1A to CT2B, half a unit each) with RC1/RC2 (four unit resistors) between their sources, and MDX/MDY are 3.75/2.
+- M13 and M14A/M14B are 30/8 on 2.5 um resistors, and the loads' RL1/RL2 are 1.25 um wide in twelve segments, with RPL of three units, for about 0.16 V of load degeneration.
+
 The fold sinks MS1 and MS2 (11.25/4, six fingers) are six units on RS1 and RS2 (3.75 wide, 15.9 kOhm), which drop 54 mV for noise, and carry 3.39 uA.
 A larger drop would take room from the fold node (`Output common mode below vcm and cascodes out of room <failure_output_common_mode.rst>`__).
 The fold node d1 sits at 0.198 V, set by ncas at 0.451 V.
