@@ -27,6 +27,28 @@ The design review records this deviation with its reason.
 
 ## Results
 
+The fold of benga_ota was changed for headroom at the full-scale peak, and the cell was redrawn as one mirrored half with a boundary, edge ports and a LEF.
+The table below is from the CI run before those changes.
+Figures of the new circuit come from `signoff sim` runs on the working tree of 2026-12-23, extracted unless marked:
+
+| figure | new circuit | before |
+|---|---|---|
+| peak_saturation, least margin at +-200 mV (mV), tt / ss_cold / ff_hot | 28.3 / 32.9 / -34.9 | -25.0 / -20.2 / -60.6 |
+| the same at ff_hot with 1.14 V (mV) | -79.2 | -88.4 |
+| cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 11.1 / 19.3 / -12.3 | 1.9 / 43.2 / -47.5 |
+| the same at ff_hot with 1.14 V (mV) | -20.3 | -60.8 |
+| psrr, least differential rejection 1 kHz to 450 kHz (dB), tt | 63.6 | 43.6 |
+| psrr_mismatch, worst of 10 samples at tt (dB) | 56.8 | |
+| cmfb_pm with the peak taken, schematic (deg), tt / ss_cold / ff_hot | 55.3 / 53.0 / 57.4 | 61.2 / 62.1 / 61.6 |
+| noise, schematic (uVrms) | 284.4 | 274.8 |
+| thd_mismatch at ss_cold, worst of 10, schematic (dB) | -55.2 | -48.0 |
+| DC gain compression at ff_hot with 1.14 V, schematic (%) | 0.26 | 0.97 |
+| offset sigma of 30 samples, schematic (mV) | 3.5 | 3.70 |
+| benga_ota.area_um2 | 30208 | 73022 |
+
+The rows still missed are in signoff/pending with their reasons.
+The CI run of this tree is named in the closing record of the change, not here, because it ran after this page was written.
+
 Every figure below comes from the `.ci/run` on a clean clone of commit 8767d0e, with an empty HOME, on 2026-12-23.
 It took 10.6 minutes, and both `signoff run signoff/benga.toml` and `signoff run signoff/benga_ota.toml` ended SIGNOFF PASS, with all five planted faults caught.
 A second `.ci/run` on a clean clone of 70f7c64, after a refactor of the model bench, printed the same figures for every row in 9.5 minutes.
