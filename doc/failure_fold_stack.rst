@@ -25,12 +25,12 @@ Each try ran the whole filter at an operating point with the input stepped to +-
    - The cascode bias follows the adaptive current: MCA/MCB copy 1/25 of M12A/M12B into the ncas diode, so ncas rises at the peak by about the cascodes' extra gate drive and d1/d2 stay where they were at idle.
    - The adaptive copies M14A/M14B are 30/8 on 2.5 um resistors, so they stay saturated as their current rises at the peak.
    - The common-mode share carries 30% of the fold sinks (2.1 times the cx diode), and the sense pairs have split tails with 168 kOhm between their sources, so they stay linear to about +-150 mV.
-   - A share that large crossed node A's loop at 13.6 MHz with 29 degrees. The share is therefore split: MF1/MF2 (half the diode's current) act at all frequencies, and MFS1/MFS2 (1.6 times) see cx through the lag RLAG and the thick-oxide gate MCL. A thin-oxide gate there leaked enough current into RLAG to move the output common mode by 18 mV at ff_hot.
+   - A share that large crossed node A's loop at 13.6 MHz with 29 degrees. The share is therefore split: MF1/MF2 (half the diode's current) act at all frequencies, and MFS1/MFS2 (1.6 times) see cx through the lag RLAG and the gate capacitance of MCL. A thin-oxide PMOS gate to vdd there leaked enough current into RLAG to move the output common mode by 18 mV at ff_hot, so MCL is an NMOS gate at about 0.3 V. A lag resistor of six units made the operating point at the ss_cold peak fall back to ngspice's transient solution, so RLAG has two units on a larger gate.
    - A level-shift resistor in series with MDA/MDB gave the followers M8A/M8B their room at ff_hot, but it took M7A out of saturation at ss_cold and cut the flat Gm range there to 226 mVpp, so it was not kept.
 
-On the schematic the kept circuit holds at least 29.4 mV of margin at tt and 28.5 mV at ss_cold at the peak, with the output common mode within 12 mV and 20 mV of vcm there.
-At ff_hot the followers M8A/M8B keep -28.5 mV and OTA3's cascode MK1 about -20 mV, and at ff_hot with 1.14 V MK1 keeps -72 mV, as the stack arithmetic above predicts.
-The DC gain compression at ff_hot with 1.14 V fell from 0.97% to 0.26%, under the 0.5% aim.
+With the kept circuit drawn and extracted, the peak bench gives 28.3 mV of least margin at tt and 32.9 mV at ss_cold, -34.9 mV at ff_hot and -79.2 mV at ff_hot with 1.14 V, as the stack arithmetic above predicts (``signoff sim signoff/benga.toml peak``, working tree of 2026-12-23, on a drawing whose fold devices and sizes equal the final one's).
+The output common mode at the peak is 11.1, 19.3 and -12.3 mV off vcm at tt, ss_cold and ff_hot, and -20.3 mV at ff_hot with 1.14 V.
+The DC gain compression at ff_hot with 1.14 V fell from 0.97% to 0.26% on the schematic (``signoff sim signoff/benga.toml dc_transfer --schematic --corner ff_hot --at vdd=1.14``), under the 0.5% aim.
 
 The peak rows at ff_hot and at ff_hot with 1.14 V stay open in signoff/pending after these three tries, with the figures of the drawn cell.
 An output common mode above 0.375 vdd, or a lower full-scale swing at node B, would move the stack, and both change the specification's interface.
