@@ -89,12 +89,12 @@ set devices {
     R9B  R 0.625 150  0  6 {xb yb vss}            R9A
     M9A  P 1.25  2    1  - {net1 inn ya ya}       M9B
     M9B  P 1.25  2    1  - {net2 inp yb yb}       M9A
-    M11A P 2.5   4    1  - {s1 ga vdd vdd}        M11D
-    M11B P 2.5   4    1  - {s1 gb vdd vdd}        M11C
-    M11C P 2.5   4    1  - {s2 ga vdd vdd}        M11B
-    M11D P 2.5   4    1  - {s2 gb vdd vdd}        M11A
-    M12A P 2.5   4    1  - {nd ga vdd vdd}        M12B
-    M12B P 2.5   4    1  - {nd gb vdd vdd}        M12A
+    M11A P 5     8    1  - {s1 ga vdd vdd}        M11D
+    M11B P 5     8    1  - {s1 gb vdd vdd}        M11C
+    M11C P 5     8    1  - {s2 ga vdd vdd}        M11B
+    M11D P 5     8    1  - {s2 gb vdd vdd}        M11A
+    M12A P 5     8    1  - {nd ga vdd vdd}        M12B
+    M12B P 5     8    1  - {nd gb vdd vdd}        M12A
     M14A N 30    8    1  - {d1 nd rsa vss}        M14B
     M14B N 30    8    1  - {d2 nd rsb vss}        M14A
     M13  N 30    8    1  - {nd nd rd vss}         -

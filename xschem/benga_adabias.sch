@@ -175,16 +175,16 @@ spiceprefix=X
 C {lab_wire.sym} 800 -470 0 0 {name=l28 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 720 -420 0 0 {name=l29 sig_type=std_logic lab=inp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -620 0 0 {name=M11A
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -620 0 1 {name=M11B
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -194,16 +194,16 @@ C {lab_pin.sym} 1420 -620 0 0 {name=l30 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1780 -620 0 1 {name=l31 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1600 -500 0 0 {name=l32 sig_type=std_logic lab=tp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -620 0 0 {name=M11C
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -620 0 1 {name=M11D
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -213,16 +213,16 @@ C {lab_pin.sym} 1920 -620 0 0 {name=l33 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2280 -620 0 1 {name=l34 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2100 -500 0 0 {name=l35 sig_type=std_logic lab=tn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -620 0 0 {name=M12A
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -620 0 1 {name=M12B
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -300,7 +300,8 @@ T {M9 adds tail current as the pair
 starts to lose gm. R9 turns the
 exponential into a soft rectifier.} 450 -320 0 0 0.22 0.22 {}
 T {COPIES} 1380 -820 0 0 0.4 0.4 {}
-T {tail copies, half of M10} 1440 -780 0 0 0.25 0.25 {}
+T {tail copies, half of M10, 5/8 so that their
+mismatch leaves the Gm hump under 1%} 1440 -780 0 0 0.25 0.25 {}
 T {fold-sink copy} 2440 -780 0 0 0.25 0.25 {}
 T {sink copies} 2960 -420 0 0 0.25 0.25 {}
 T {30/8 in weak inversion on 2.5 um
