@@ -146,18 +146,19 @@ set pairs {
 set rows {
     {R {pair RS1 RS2} {pair RFS1 RFS2} {pair R9A R9B} {pair RD1 RD2}} {
         lower {{vss} {RS1~} {RFS1~} {R9A~} {RD1~} {rs1} {rfs1} {xa} {ya} {s1}}
-        centre {{sm}}
+        centre {{vss*} {RS1^} {RS2^} {vss*} {RFS1^} {RFS2^} {vss*} {R9A^} {R9B^} {vss*} {RD1^} {RD2^} {vss*} {sm}}
     }
     {R {pair RC1 RC2} {single RLAG}} {
         lower {{vss} {RC1~} {c1a} {c1b}}
-        centre {{RLAG~} {cx} {cxs}}
+        centre {{vss*} {RC1^} {RC2^} {vss*} {RLAG~} {cx} {cxs}}
     }
     {R {pair RL1 RL2} {pair RF1 RF2}} {
         lower {{vss} {RL1~} {RF1~} {vdd} {rl1} {rf1}}
+        centre {{vss*} {RL1^} {RL2^} {vss*} {RF1^} {RF2^} {vss*}}
     }
     {R {pair R14A R14B} {single R13}} {
         lower {{vss} {R14A~} {rsa} {rd}}
-        centre {{R13~}}
+        centre {{vss*} {R14A^} {R14B^} {vss*} {R13~}}
     }
     {R {single RNB} {single RNP} {single RNQ} {single RPQ} {single RPL} {single RNC} {single RDY} {single RDX}} {
         tracks {{vss} {RNB~} {RNP~} {RNQ~} {RPQ~} {RPL~} {RNC~} {RDY~} {RDX~} {vdd} {rnb} {rnp} {rnq} {rpq} {rpl} {rnc} {ry} {rx} {vss}}
@@ -214,7 +215,8 @@ set rows {
 set trunks {
     on vss ibias vss vcm vss vdd
     nb pl pcas ncas cx cxs cy nd n7 sm rd rnb rnp rnq rpq rpl rnc ry rx
-    ga ka xa ya net1 c1a c1b rs1 rsa rf1 rfs1 rl1 l1 s1 d1 senp outn inp
+    ga gb ka xa ya yb net1 c1a c1b c2b rs1 rs2 rsa rsb rf1 rfs1 rl1 rl2 l1 l2 s1 s2 d1 d2
+    senp outn outp inp inn
 }
 set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
 
@@ -682,35 +684,108 @@ proc trunk_x {net} {
     return $xs
 }
 
+# The pins of NET in one half: side L (x < 0), R (x > 0) or B (both).
+proc side_pins {ps side} {
+    set out {}
+    foreach p $ps {
+        set x [lindex $p 2]
+        if {$side eq "B" || ($side eq "L" && $x < 0) || ($side eq "R" && $x > 0)} {lappend out $p}
+    }
+    return $out
+}
+
+# The pieces of one track entry: {net side pins}. A net of a pair runs in the
+# left half only, with its partner at the same height in the right half, so that
+# the two halves of every track are mirror images; its pins in the other half
+# are on its partner's entry. A pair of rppd link entries works the same way,
+# except for the one link that joins a device's two halves across the axis.
+proc entry_pieces {r entry list} {
+    global pins dev swap
+    if {[llength $entry] == 2 && [mirror_net [lindex $entry 0]] eq [lindex $entry 1]} {
+        set entry [lrange $entry 0 0]
+    }
+    set out {}
+    foreach net $entry {
+        set shield [string match {*\*} $net]
+        set net [string trimright $net *]
+        if {[string match {*[~^]} $net]} {
+            set d [string trimright $net ~^]
+            set b [lindex $dev($d) 6]
+            set middle [expr {[string index $net end] eq "^"}]
+            set links {}
+            foreach p $pins($r) {
+                set nn [lindex $p 0]
+                if {[string match "$d~*" $nn] || ($b ne $d && [string match "$b~*" $nn])} {dict lappend links $nn $p}
+            }
+            if {![dict size $links]} {error "row $r: no links $net"}
+            dict for {nn ps} $links {
+                set xs {}
+                foreach p $ps {lappend xs [lindex $p 2]}
+                set lo [tcl::mathfunc::min {*}$xs]
+                set hi [tcl::mathfunc::max {*}$xs]
+                set mine [string match "$d~*" $nn]
+                set across [expr {$lo < 0 && $hi > 0}]
+                if {$middle} {
+                    if {$mine && $across} {lappend out [list $nn B $ps $shield]}
+                } elseif {$b eq $d || ($mine && $hi < 0) || (!$mine && $lo > 0)} {
+                    lappend out [list $nn B $ps $shield]
+                }
+            }
+            continue
+        }
+        set ps [lsearch -all -inline -exact -index 0 $pins($r) $net]
+        # a shield ties only to rings and trunks
+        if {$shield} {
+            lappend out [list $net B [lsearch -all -inline -exact -index 1 $ps ring] 1]
+        } elseif {[dict exists $swap $net]} {
+            set m [dict get $swap $net]
+            lappend out [list $net L [side_pins $ps L] 0]
+            lappend out [list $m R [side_pins [lsearch -all -inline -exact -index 0 $pins($r) $m] R] 0]
+        } else {
+            lappend out [list $net B $ps 0]
+        }
+    }
+    return $out
+}
+
+proc side_trunks {net side} {
+    set out {}
+    foreach x [trunk_x $net] {
+        if {$side eq "B" || ($side eq "L" && $x < 0) || ($side eq "R" && $x > 0)} {lappend out $x}
+    }
+    return $out
+}
+
+# A port runs to the top edge on the first trunk listed for it or its partner.
+proc port_trunk {net xt} {
+    global trunks ports TRUNK
+    if {$net ni $ports} {return 0}
+    set m [mirror_net $net]
+    if {$m eq $net} {return 1}
+    set k 0
+    foreach t $trunks {
+        if {$t eq $net} {return [expr {$xt == -$k*$TRUNK}]}
+        if {$t eq $m} {return [expr {$xt == $k*$TRUNK}]}
+        incr k
+    }
+    return 0
+}
+
 # The tracks of row R: spans first (shields last), then Metal4 and the vias.
 proc draw_tracks {r yc list shift} {
-    global pins TRACK trunkys
+    global pins TRACK trunkys pieces
     set n [llength $list]
     set spans {}
     set i 0
     foreach entry $list {
         set y [expr {$yc + ($i*2 - ($n - 1) + $shift)*$TRACK/2}]
-        foreach net $entry {
-            set shield [string match {*\*} $net]
-            set net [string trimright $net *]
-            set groups {}
-            if {[string match {*~} $net]} {
-                foreach p $pins($r) {
-                    if {[string match "$net*" [lindex $p 0]]} {dict lappend groups [lindex $p 0] $p}
-                }
-                if {![dict size $groups]} {error "row $r: no links $net"}
-            } else {
-                set ps [lsearch -all -inline -exact -index 0 $pins($r) $net]
-                # a shield ties only to rings and trunks
-                if {$shield} {set ps [lsearch -all -inline -exact -index 1 $ps ring]}
-                dict set groups $net $ps
-            }
-            dict for {nn ps} $groups {
-                set xs [trunk_x $nn]
-                foreach p $ps {lappend xs [lindex $p 2]}
-                if {![llength $xs]} {error "row $r: track $nn reaches nothing"}
-                lappend spans [list $i $y $nn [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $shield $ps]
-            }
+        foreach piece [entry_pieces $r $entry $list] {
+            lassign $piece nn side ps shield
+            if {!$shield && ![llength $ps]} continue
+            set xs [side_trunks $nn $side]
+            foreach p $ps {lappend xs [lindex $p 2]}
+            if {![llength $xs]} {error "row $r: track $nn reaches nothing"}
+            lappend spans [list $i $y $nn [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $shield $ps]
         }
         incr i
     }
@@ -727,26 +802,31 @@ proc draw_tracks {r yc list shift} {
         }
         lappend out [list $i $y $nn $x1 $x2 $ps]
     }
+    # Metal4 0.21 um apart where two nets share a height
     foreach s $out {
         lassign $s i y nn x1 x2 ps
         foreach t $out {
             lassign $t j yy mm a b
-            if {$j == $i && $mm ne $nn && $a <= $x2 + 120 && $b >= $x1 - 120} {
+            if {$j == $i && $mm ne $nn && $a <= $x2 + 104 && $b >= $x1 - 104} {
                 error "row $r: tracks $nn and $mm overlap at track $i"
             }
         }
         paint_box metal4 [expr {$x1 - 30}] [expr {$y - 20}] [expr {$x2 + 30}] [expr {$y + 20}]
         foreach p $ps {connect $p $y "row $r"}
+        set trunked 0
         foreach xt [trunk_x $nn] {
+            if {$xt < $x1 || $xt > $x2} continue
             paint_box via4 [expr {$xt - 20}] [expr {$y - 20}] [expr {$xt + 20}] [expr {$y + 20}]
             lappend trunkys($nn,$xt) $y
+            set trunked 1
         }
+        if {[llength $ps]} {lappend pieces($nn) [list $r $x1 $trunked]}
     }
-    # every net with a pin here has a track here
+    # every pin of the row is on a track
     set have {}
-    foreach s $out {lappend have [lindex $s 2]}
+    foreach s $out {lappend have {*}[lindex $s 5]}
     foreach p $pins($r) {
-        if {[lindex $p 0] ni $have} {error "row $r: net [lindex $p 0] has no track"}
+        if {$p ni $have} {error "row $r: net [lindex $p 0] at x [lindex $p 2] has no track"}
     }
     return [list [expr {$yc + (-($n - 1) + $shift)*$TRACK/2 - 75}] [expr {$yc + (($n - 1) + $shift)*$TRACK/2 + 75}]]
 }
@@ -763,8 +843,8 @@ proc mirror_entry {entry} {
     foreach n $entry {
         set star [expr {[string match {*\*} $n] ? "*" : ""}]
         set n [string trimright $n *]
-        if {[string match {*~} $n]} {
-            lappend out "[lindex $dev([string trimright $n ~]) 6]~$star"
+        if {[string match {*[~^]} $n]} {
+            lappend out "[lindex $dev([string trimright $n ~^]) 6][string index $n end]$star"
         } else {
             lappend out "[mirror_net $n]$star"
         }
@@ -830,6 +910,51 @@ foreach ri $rowinfo {
     draw_tracks $r $yc($r) [dict get $opts tracks] $shift
 }
 
+# Joiners above the rows. A net of a pair with pins in both halves has a trunk
+# in each, joined here on a Metal4 track of its own with its partner's next to
+# it and vss on either side, so that the two joiners see the same neighbours.
+set joined {}
+foreach {a b} $pairs {
+    set xs [trunk_x $a]
+    if {[llength $xs] && [tcl::mathfunc::min {*}$xs] < 0 && [tcl::mathfunc::max {*}$xs] > 0} {lappend joined $a $b}
+}
+if {[llength $joined]} {
+    set channel {vss}
+    foreach {a b} $joined {lappend channel $a $b vss}
+    set jx {}
+    foreach net $joined {lappend jx {*}[trunk_x $net]}
+    set cx1 [tcl::mathfunc::min {*}$jx]
+    set cx2 [tcl::mathfunc::max {*}$jx]
+    set t 0
+    foreach net $channel {
+        set jy [expr {$ytop + 60 + $t*$TRACK}]
+        if {$net eq "vss"} {
+            set x1 $cx1; set x2 $cx2
+        } else {
+            set x1 [tcl::mathfunc::min {*}[trunk_x $net]]; set x2 [tcl::mathfunc::max {*}[trunk_x $net]]
+        }
+        paint_box metal4 [expr {$x1 - 30}] [expr {$jy - 20}] [expr {$x2 + 30}] [expr {$jy + 20}]
+        foreach xt [trunk_x $net] {
+            if {$xt < $x1 || $xt > $x2} continue
+            paint_box via4 [expr {$xt - 20}] [expr {$jy - 20}] [expr {$xt + 20}] [expr {$jy + 20}]
+            lappend trunkys($net,$xt) $jy
+        }
+        incr t
+    }
+    set ytop [expr {$jy + 80}]
+}
+
+# A net drawn in pieces needs a trunk at each.
+set missing {}
+foreach net [lsort [array names pieces]] {
+    if {[llength $pieces($net)] < 2} continue
+    foreach pc $pieces($net) {
+        lassign $pc r x1 trunked
+        if {!$trunked} {lappend missing "$net (row $r, x [expr {$x1/200.0}] um)"}
+    }
+}
+if {[llength $missing]} {error "pieces with no trunk: [join $missing {, }]"}
+
 # Each ring side's connections joined on Metal2 along it.
 foreach key [array names ringm2] {
     set x [lindex [split $key ,] 1]
@@ -845,10 +970,11 @@ foreach key [array names trunkys] {
     if {[info exists trunkys($mk)]} {lappend ys {*}$trunkys($mk)}
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    if {$net in $ports} {set y2 $ytop}
+    set port [port_trunk $net $xt]
+    if {$port} {set y2 $ytop}
     set y2 [expr {max($y2, $y1 + 120)}]
-    paint_box metal5 [expr {$xt - 30}] [expr {$y1 - 30}] [expr {$xt + 30}] [expr {$y2 + ($net in $ports ? 0 : 30)}]
-    if {$net in $ports} {
+    paint_box metal5 [expr {$xt - 30}] [expr {$y1 - 30}] [expr {$xt + 30}] [expr {$y2 + ($port ? 0 : 30)}]
+    if {$port} {
         box values [expr {$xt - 30}] [expr {$ytop - 60}] [expr {$xt + 30}] $ytop
         label $net n metal5
         port make
