@@ -785,7 +785,16 @@ proc draw_tracks {r yc list shift} {
             set xs [side_trunks $nn $side]
             foreach p $ps {lappend xs [lindex $p 2]}
             if {![llength $xs]} {error "row $r: track $nn reaches nothing"}
-            lappend spans [list $i $y $nn [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $shield $ps]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            # A shared net's track spans the same length both sides of the axis,
+            # even where its pins are on one side only (the ends of a shared
+            # resistor), so that the pair trunks above it cross it alike.
+            if {$side eq "B" && !$shield && ![string match {*~*} $nn]} {
+                set x2 [expr {max(-$x1, $x2)}]
+                set x1 [expr {-$x2}]
+            }
+            lappend spans [list $i $y $nn $x1 $x2 $shield $ps]
         }
         incr i
     }
