@@ -385,6 +385,13 @@ proc partcell {name {dummy 0} {dl ""}} {
 set parts_drawn {}    ;# {row device cellinfo xc mirrored dummy}
 set rings {}          ;# {row kind bulk x1 y1 x2 y2} inner edges, relative to the row centre
 
+# Room beside a part whose strips need Metal1 and Metal2 flags (below).
+proc pad {name} {
+    global dev
+    if {[lindex $dev($name) 0] ne "R" && [finger_w $name] < 0.5} {return 80}
+    return 0
+}
+
 proc cellw {info} {lassign [dict get $info bbox] x1 y1 x2 y2; return [expr {$x2 - $x1}]}
 proc cellh {info} {lassign [dict get $info bbox] x1 y1 x2 y2; return [expr {max(-$y1, $y2)}]}
 
@@ -436,7 +443,7 @@ proc place_row {r kind elements opts} {
         foreach item [lreverse $items] {
             foreach d [lreverse $item] {
                 set info [partcell $d]
-                set w [cellw $info]
+                set w [expr {[cellw $info] + 2*[pad $d]}]
                 lappend placed [list $d $info [expr {$xr - $w/2}] 0]
                 set hh [expr {max($hh, [cellh $info])}]
                 set xr [expr {$xr - $w - $gap}]
@@ -525,7 +532,13 @@ proc make_pins {r yc} {
         set last [expr {[llength $strips] - 1}]
         foreach sx $strips {
             # a strip of a finger under 0.9 um is under the Metal2 area (M2.d): a flag outwards
-            if {[dict get $info w] < 0.9} {
+            if {[dict get $info w] < 0.5} {
+                # under 0.5 um the strip's Metal1 is under its area (M1.d) as well,
+                # and Via2 needs its Metal2 end cap: both flags run into the pad
+                set out [expr {$sx < 0 ? -1 : 1}]
+                paint_box metal1 [expr {$xc + $sx - 30*$out}] [expr {$yc - 21}] [expr {$xc + $sx + 110*$out}] [expr {$yc + 21}]
+                paint_box metal2 [expr {$xc + $sx - 20*$out}] [expr {$yc - 45}] [expr {$xc + $sx + 110*$out}] [expr {$yc + 45}]
+            } elseif {[dict get $info w] < 0.9} {
                 set fx [expr {$xc + $sx + ($sx < 0 ? -60 : 60)}]
                 paint_box metal2 [expr {$xc + $sx}] [expr {$yc - $sdy - 25}] $fx [expr {$yc + $sdy + 25}]
             }
