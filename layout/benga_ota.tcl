@@ -181,9 +181,11 @@ set rows {
         tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
     }
     {N {single MCL}} {
+        dummyl 1
         tracks {{vss} {cxs} {vss}}
     }
     {P {single MPC} {single MP7} {pair MCA MCB} {pair M12A M12B} {pair M10A M10B} {single MPL} {single MPQ}} {
+        dummyl 1
         lower {{vdd} {xa} {ga} {vss*}}
         centre {{nd} {ncas} {vss*} {ibias} {vss*} {n7} {pl} {rpl} {pcas} {rpq}}
     }
@@ -224,7 +226,7 @@ set ports {vdd vss inp inn outp outn senp senn vcm ibias on}
 # RULES AND HELPERS. Coordinates are Magic internal units (5 nm).
 
 
-set TRACK 100          ;# Metal4 track pitch, 0.5 um (tracks 0.2 um wide)
+set TRACK 84           ;# Metal4 track pitch, 0.42 um (tracks 0.2 um wide, 0.21 um apart)
 set TRUNK 160          ;# Metal5 trunk pitch, 0.8 um (trunks 0.3 um wide)
 set GAP_MOS 84         ;# diffusion to diffusion between parts in one ring
 set GAP_RING_MOS 60    ;# device to ring
@@ -633,7 +635,9 @@ proc via23 {x y {v2 1}} {
 }
 
 proc connect {pin y where} {
+    global m3pads
     lassign $pin net type x a b l
+    lappend m3pads($where,$x,$net) $y
     switch $type {
         sd {
             if {$y >= $a && $y <= $b} {
@@ -976,6 +980,15 @@ foreach net [lsort [array names pieces]] {
     }
 }
 if {[llength $missing]} {error "pieces with no trunk: [join $missing {, }]"}
+
+# A pin on two or more tracks has its Via3 pads joined on Metal3: at a 0.42 um
+# pitch the gap between two pads is a notch (M3.b).
+foreach key [array names m3pads] {
+    set ys $m3pads($key)
+    if {[llength $ys] < 2} continue
+    set x [lindex [split $key ,] 1]
+    paint_box metal3 [expr {$x - 20}] [expr {[tcl::mathfunc::min {*}$ys] - 75}] [expr {$x + 20}] [expr {[tcl::mathfunc::max {*}$ys] + 75}]
+}
 
 # Each ring side's connections joined on Metal2 along it.
 foreach key [array names ringm2] {
