@@ -172,13 +172,16 @@ set rows {
         lower {{vss} {rs1} {d1} {rf1} {rfs1} {nb}}
         centre {{cx} {cxs}}
     }
-    {N {pair MK1 MK2} {pair M7A M7B} {single MN7}} {
-        lower {{vss} {outn} {d1} {ka} {ncas}}
-        centre {{n7}}
+    {N {pair MK1 MK2} {pair M7A M7B} {single MN7} {wells M1 M2 half} {wells M8A M8B} {wells M9A M9B}} {
+        lower {{vss} {outn} {d1} {ka} {ncas} {s1} {inp} {xa} {ya}}
+        centre {{n7} {net1 net2}}
     }
-    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}} {
+    {N {pair MS9A MS9B} {single MNB} {single MNP} {single MNQ} {single MNC} {single MDY} {single MDX}
+        {wells M2 M1 half} {wells MDA MDB} {wells MC2 MC4} {wells MC1 MC3}} {
         dummyl 1
-        tracks {{vss} {net1 net2} {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {cy} {ry} {cx} {rx} {vss*} {on} {vss*}}
+        tracks {{vss} {s1} {d1} {inp} {ka} {ga} {c1a} {c1b} {senp} {vss*} {net1 net2}
+            {nb} {rnb} {pl} {rnp} {pcas} {rnq} {ncas} {rnc} {ry} {rx} {vss*} {on} {vss*}
+            {cy} {cx} {vss*} {vcm} {vss*} {senn} {c2b} {c2a} {gb} {kb} {inn} {d2} {s2}}
     }
     {N {single MCL}} {
         dummyl 1
@@ -199,14 +202,6 @@ set rows {
     }
     {P {pair MQ1 MQ2} {pair MPU2 MPU1} {pair M11A M11D} {pair M11B M11C} {pair MG1 MG2} {single MPD}} {
         tracks {{vdd} {outn} {l1} {s1} {vss*} {ga} {gb} {vss*} {ibias} {vss*} {pcas} {vss*} {on} {vss*} {s2} {l2} {outp} {vdd*}}
-    }
-    {P {wells M1 M2 half} {wells M8A M8B} {wells M9A M9B}} {
-        lower {{s1} {d1} {inp} {ka} {xa} {ya}}
-        centre {{net1 net2}}
-    }
-    {P {wells M2 M1 half} {wells MDA MDB} {wells MC2 MC4} {wells MC1 MC3}} {
-        lower {{s1} {d1} {inp} {ka} {ga} {c1a} {c1b} {senp}}
-        centre {{vss*} {cy} {cx} {vss*} {vcm} {vss*}}
     }
 }
 
@@ -464,7 +459,7 @@ proc place_row {r kind elements opts} {
     }
     set own {}
     foreach item [lreverse $wellitems] {
-        if {$kind ne "P"} {error "row $r: wells are for PMOS"}
+        if {[lindex $dev([lindex $item 0]) 0] ne "P"} {error "row $r: wells are for PMOS"}
         set x0 $xr
         foreach d [lreverse $item] {
             set info [partcell $d]
@@ -475,7 +470,7 @@ proc place_row {r kind elements opts} {
         }
         set wx1 [expr {$xr + $gap}]
         set bulk [lindex $dev([lindex $item 0]) 5 3]
-        lappend own [list $r $kind $bulk [expr {$wx1 - $ringgap}] [expr {$x0 + $ringgap}] 1]
+        lappend own [list $r P $bulk [expr {$wx1 - $ringgap}] [expr {$x0 + $ringgap}] 1]
         set xr [expr {$wx1 - $ringgap - $RING - $WELL - $GAP_WELLS - $WELL - $RING - $ringgap}]
     }
     foreach p $placed {
