@@ -893,28 +893,40 @@ foreach {spec opts} $rows {
     set shift [expr {[dict exists $opts shift] ? [dict get $opts shift] : 0}]
     set tb [expr {(-($ntr - 1) + $shift)*$TRACK/2 - 75}]
     set tt [expr {(($ntr - 1) + $shift)*$TRACK/2 + 75}]
-    set well [expr {$kind eq "P" ? $WELL : 0}]
+    set well [expr {$kind eq "P" || $wells ? $WELL : 0}]
     set eb [expr {max($hh + $RING + $well, -$tb)}]
     set et [expr {max($hh + $RING + $well, $tt)}]
-    lappend rowinfo [list $r $kind $wells $eb $et $shift $opts]
+    lappend rowinfo [list $r $kind $wells $eb $et $shift $opts [expr {$hh + $RING}]]
     incr r
 }
 
 # Space between rows: NWells of other nets 1.9 um apart, an NWell 0.6 um from
-# a substrate ring, other rows 0.4 um, vdd rows with their wells joined.
+# a substrate ring, vdd rows with their wells joined. Two substrate rings whose
+# rows reach no further than them are drawn as one.
 set y 0
 set prev ""
 foreach ri $rowinfo {
-    lassign $ri r kind wells eb et
+    lassign $ri r kind wells eb et shift opts ring
+    set nwell [expr {$kind eq "P" || $wells}]
     if {$prev eq ""} {
         set gap 0
     } else {
-        lassign $prev pk pw
-        if {$wells || $pw} {set gap [expr {$GAP_WELLS + 60}]} elseif {$kind eq "P" && $pk eq "P"} {set gap 80} elseif {$kind eq "P" || $pk eq "P"} {set gap 120} else {set gap 80}
+        lassign $prev pk pw pnwell pet pring
+        if {($wells && $pnwell) || ($pw && $nwell)} {
+            set gap [expr {$GAP_WELLS + 60}]
+        } elseif {$kind eq "P" && $pk eq "P"} {
+            set gap 80
+        } elseif {$nwell || $pnwell} {
+            set gap 120
+        } elseif {$pet == $pring && $eb == $ring} {
+            set gap -$RING
+        } else {
+            set gap 80
+        }
     }
     set yc($r) [expr {$y + $gap + $eb}]
     set y [expr {$yc($r) + $et}]
-    set prev [list $kind $wells]
+    set prev [list $kind $wells $nwell $et $ring]
 }
 set ytop [expr {$y + 60}]
 
