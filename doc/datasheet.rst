@@ -236,8 +236,8 @@ Layout
 
 .. image:: img/layout.png
 
-benga_ota is drawn by a Magic script from the kit's device generators as one half and its mirror, 109.88 by 181.68 um (19963 um2), with 3162 fF of extracted wiring capacitance.
-Its DRC in the kit's KLayout deck is clean, its LVS matches, its LEF passes signoff's check, and each p/n pair of nets has its partner's extracted capacitance within 1.3%.
+benga_ota is drawn by a Magic script from the kit's device generators as one half and its mirror, 106.58 by 268.37 um (28603 um2, over the 20000 um2 goal), with 5434 fF of extracted capacitance in all (`signoff run signoff/benga_ota.toml` on commit 7845bcf).
+Its DRC in the kit's KLayout deck is clean, its LVS matches, its LEF passes signoff's check, and each p/n pair of nets has its partner's extracted capacitance within 0.02%.
 The rows, the matched groups with their centroid distances and the pairs' capacitances are in `The drawn transconductor <layout.rst>`__.
 The filter results on this page were simulated with the previous drawing (73022 um2).
 

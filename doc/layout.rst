@@ -16,17 +16,18 @@ GDS by doc/layout_png.py.
 .. image:: img/layout.png
 
 Figures below come from `signoff run signoff/benga_ota.toml` and
-`signoff extract signoff/benga_ota.toml benga_ota` on the drawn cell in the
-working tree on 2026-12-23: SIGNOFF PASS, with zero DRC errors in the kit's
-KLayout deck, an LVS match, the LEF check passed, the planted fault caught and
-gm_linear 390.4 mVpp on the extraction at tt (367.9 with the previous drawing).
+`signoff extract signoff/benga_ota.toml benga_ota` on commit 7845bcf: zero DRC
+errors in the kit's KLayout deck, an LVS match, the LEF check passed, the
+planted fault caught and gm_linear 433.7 mVpp at tt on the extraction. The
+area goal is not met, so the run ends SIGNOFF OPEN (see the failure note on the
+area of the drawn transconductor).
 
 =========================  ===========================================
 figure                     value
 =========================  ===========================================
-boundary                   109.88 by 181.68 um
-benga_ota.area_um2         19963 (goal: at most 20000)
-benga_ota.wiring_fF        3162 (4202 in the previous drawing)
+boundary                   106.58 by 268.37 um
+benga_ota.area_um2         28603 (goal: at most 20000, not met)
+extracted capacitance      5434 fF, all capacitors (4465 at e684a49)
 =========================  ===========================================
 
 Plan
@@ -36,54 +37,56 @@ The cell is drawn as its left half and the mirror image of that half about
 the vertical axis x = 0. The mirror puts each device's partner where the device
 is (M1 becomes M2, MS1 becomes MS2) and each net's partner where the net is
 (d1 becomes d2). A device shared by both halves is split into two halves, one
-each side, or sits on the axis when it cannot be split. Thirteen rows are
-stacked from the bottom; each row is centred on the axis and has one ring.
+each side, or sits on the axis when it cannot be split. Fourteen rows are
+stacked from the bottom. Each row is centred on the axis and has one common
+ring, and rows 7 and 8 have PMOS in wells of their own beyond it.
 
-=====  ====  =========================================================  =================  ===========
-row    ring  devices, outer end to axis (left half)                     width x height um  y of centre
-=====  ====  =========================================================  =================  ===========
-0      vss   RS1/RS2, R9A/R9B, RD1/RD2                                  98.8 x 32.4        16.2
-1      vss   RL1/RL2, RF1/RF2, R14A/R14B, R13 on the axis               108.1 x 28.4       47.1
-2      vss   RNB, RNP, RNQ, RPQ, RPL, RNC, RDY, RDX (shared)            100.3 x 28.1       75.7
-3      vss   M14A/M14B, M13                                             107.0 x 5.7        93.1
-4      vss   MS1/MS2, MF1/MF2                                           77.8 x 5.8         99.2
-5      vss   MK1/MK2, M7A/M7B, MN7 on the axis                          28.1 x 6.9         105.9
-6      vss   MS9A/MS9B; MNB MNP MNQ MNC MDY MDX on the axis             30.4 x 8.8         114.2
-7      vdd   MPC, MP7, M12A/M12B, M10A/M10B; MPL, MPQ on the axis       78.6 x 9.3         123.8
-8      vdd   MHA/MHB, CT1/CT2, MPN; MPB on the axis                     87.3 x 8.2         132.9
-9      vdd   ML1/ML2, MT1/MT2                                           94.0 x 9.6         142.1
-10     vdd   MQ1/MQ2, MPU2/MPU1, M11A/M11D, M11B/M11C, MG1/MG2, MPD     49.5 x 9.3         151.9
-11     own   wells: M1/M2 (first half), M8A/M8B, M9A/M9B                43.7 x 9.6         163.5
-12     own   wells: M2/M1 (second half), MDA/MDB, MC1 MC2 / MC3 MC4      45.9 x 10.3        175.6
-=====  ====  =========================================================  =================  ===========
+=====  ====  ===========================================================  =================  ===========
+row    ring  devices, outer end to axis (left half)                       width x height um  y of centre
+=====  ====  ===========================================================  =================  ===========
+0      vss   RS1/RS2, RFS1/RFS2, R9A/R9B, RD1/RD2                         100.3 x 32.4       16.2
+1      vss   RC1/RC2, RLAG (shared)                                       91.4 x 28.1        46.2
+2      vss   RL1/RL2, RF1/RF2                                             80.9 x 28.5        74.2
+3      vss   R14A/R14B, R13 (shared)                                      77.9 x 28.7        102.5
+4      vss   RNB, RNP, RNQ, RPQ, RPL, RNC, RDY, RDX (shared)              104.8 x 28.1       130.6
+5      vss   M14A/M14B, M13                                               59.0 x 16.9        152.9
+6      vss   MS1/MS2, MF1/MF2, MFS1/MFS2                                  63.6 x 7.9         165.0
+7      vss   MK1/MK2, M7A/M7B, MN7; wells: M1/M2 (first half),            100.1 x 9.6        174.3
+             M8A/M8B, M9A/M9B
+8      vss   MS9A/MS9B; MNB MNP MNQ MNC MDY MDX on the axis; wells:       86.0 x 15.9        189.3
+             M2/M1 (second half), MDA/MDB, MC2/MC4, MC1/MC3
+9      vss   MCL (shared)                                                 76.8 x 18.9        207.3
+10     vdd   MPC, MP7, MCA/MCB, M12A/M12B, M10A/M10B; MPL, MPQ on the     101.3 x 8.8        221.7
+             axis
+11     vdd   MHA/MHB, CT1A/CT2A, CT1B/CT2B, MPN; MPB on the axis          87.3 x 8.2         230.6
+12     vdd   ML1/ML2, MT1/MT2                                             94.0 x 9.6         239.8
+13     vdd   MQ1/MQ2, MPU2/MPU1, M11A/M11D, M11B/M11C, MG1/MG2, MPD       65.5 x 7.9         249.0
+=====  ====  ===========================================================  =================  ===========
 
-Widths are inside the rings; heights are the row's extent with its tracks.
+Widths are to the outer rings; heights are the row's extent with its tracks.
 
-- One ring a row. NMOS and resistor rows have a substrate ring on vss. PMOS rows
-  7 to 10 share one NWell on vdd: each row's well runs to its edges and joins
-  the next one's, and each has its own ntap ring.
-- The PMOS whose body is a signal node get a well and ring of their own body in
-  rows 11 and 12: M1/M2 on s1/s2, M8A/M8B on xa/xb, M9A/M9B on ya/yb, MDA/MDB on
-  ga/gb, and MC1 MC2 on c1, MC3 MC4 on c2. These wells are 1.9 um apart, and
-  1.9 um or more from the vdd well (NW.b1 asks 1.8 um).
+- NMOS and resistor rows have a substrate ring on vss. PMOS rows 10 to 13 share
+  one NWell on vdd: each row's well runs to its edges and joins the next one's,
+  and each has its own ntap ring.
+- The PMOS whose body is a signal node get a well and ring of their own body at
+  the outer ends of rows 7 and 8: M1/M2 on s1/s2, M8A/M8B on xa/xb, M9A/M9B on
+  ya/yb, MDA/MDB on ga/gb, MC1 on c1a, MC2 on c1b, MC3 on c2a and MC4 on c2b.
+  These wells are 1.9 um from each other and from the vdd well (NW.b1 asks
+  1.8 um), and 0.6 um from a substrate ring.
 - A pair alternates, A B A B, one part each: a MOS of NF fingers is drawn in NF
   one-finger parts, a one-finger MOS of 7 um or more in two halves, an rppd of
-  SEG segments in SEG/2 parts of two segments joined at the bottom. The left
-  half holds as many items as A has parts, so the whole row holds every part of
-  A and of B. A pair of one part each is drawn as a part and its mirror image.
-- Narrower one-finger devices keep the schematic's finger width. Halving every
-  one-finger device of 2 um or more (M11, M12, MDA, M7A, M8A, M10A, MC1 among
-  them) gave 4% less Gm and took gm_linear at ss_cold from 330.0 to 269.5 mVpp
-  (narrow-width effect in the kit's model); with halves at 7 um and up only it
-  is 347.6 mVpp at ss_cold, 390.4 at tt and 418.6 at ff_hot, against 330.0,
-  367.9 and 391.2 with the previous drawing.
-- Every row with a shared ring has a dummy at each end, the size of the
-  outermost part (L of 1 um in row 3, where L is 16 um, and in rows 6 and 10,
-  whose outermost parts are the 0.13 um switches); the resistor rows have a
-  dummy segment at each end tied to the ring. Every dummy terminal is on the
-  ring's net. The own-body wells of rows 11 and 12 have no dummies.
-- Rows are 0.4 um apart, vdd rows 0.4 um with their wells joined, an NWell
-  0.6 um from a substrate ring, and the own-body rows 2.2 um from the others.
+  SEG segments in SEG/2 parts of two segments joined at the bottom. A pair of
+  one part each is drawn as a part and its mirror image.
+- Narrower one-finger devices keep the schematic's finger width, since halving
+  every one-finger device of 2 um or more took gm_linear at ss_cold from 330.0
+  to 269.5 mVpp (narrow-width effect in the kit's model).
+- Every row with a common ring has a dummy at each end, the size of the
+  outermost part (1 um long in the rows of M14, MS9, MCL and MPC). The resistor
+  rows have a dummy segment at each end tied to the ring. Every dummy terminal
+  is on the ring's net. The own-body wells have no dummies.
+- Two substrate rings of neighbouring rows that reach no further than their
+  rings are drawn as one, which joins rows 0 to 6. Other rows are 0.4 um apart,
+  vdd rows with their wells joined.
 
 Wiring
 ------
@@ -96,124 +99,136 @@ Metal2     the generators' source and drain strips; gate risers from a gate
            contact (over the channel where L is 0.5 um or more); rppd heads
            down over their segment; ring sides; the series joins at the
            bottom of each rppd part
-Metal3     risers from a strip to a track beyond its end; via pads
-Metal4     tracks, 0.2 um wide at a 0.5 um pitch, over the devices of their row
+Metal3     risers from a strip to a track beyond its end; via pads, joined
+           where one pin reaches two tracks
+Metal4     tracks, 0.2 um wide at a 0.42 um pitch, over the devices of their
+           row; joiners above the rows
 Metal5     trunks, 0.3 um wide at a 0.8 um pitch, over everything
 =========  ===================================================================
 
-- Each row lists its tracks bottom to top. For most rows the script is given
-  the lower tracks and the centre ones, and draws the lower ones again from the
-  top down with every net swapped for its partner, so each net of a pair has
-  its partner's neighbours: row 4 is vss rs1 d1 rf1 nb | cx | nb rf2 d2 rs2 vss.
-  Rows 2 and 6 (shared nets only but net1/net2 on one height) and row 10 (whose
-  0.13 um switches need their gate track above them and their strips' tracks
-  below) are written out whole, with their pairs at mirrored places.
-- A track reaches every pin of its net in its row; the span follows from the
-  pins, so the wires of the right half are the mirror image of the left's.
+- Each row lists its tracks bottom to top. An entry with a net of a pair draws
+  that net in the left half only and its partner at the same height in the
+  right half, so every track is its own mirror image. A net's pins in the right
+  half are therefore on its partner's entry, and each row lists both. Most
+  rows give the lower tracks and the centre ones, and the script draws the
+  lower ones again from the top down with every net swapped for its partner.
+- A shared net's track runs as far out in one half as in the other, even where
+  its pins are on one side only, as at the two ends of a shared resistor.
+- The parts of an rppd are joined in series from left to right on link tracks
+  ("RS1~"). The one link of a pair resistor that crosses the axis has a track of
+  its own ("RS1^"), next to its partner's in the middle of the row, with vss
+  shields on either side.
 - Trunks run from the axis outwards, the first on the axis (on), each other one
   in the left half with its mirror in the right. A pair's two trunks span the
-  same heights, the union of theirs. Nets on more than one row, and the ports,
-  have trunks; the script stops with an error when one is missing, when a net
-  of a row has no track, or when two tracks meet.
+  same heights, the union of theirs. A net of a pair with pins in both halves
+  has a trunk in each half (d1 in the left half and, listed as d2, in the
+  right), and the two are joined above the rows by a Metal4 joiner of its own,
+  next to its partner's, with vss on either side of the two.
+- The script stops with an error when a pin is on no track, when a net drawn in
+  more than one piece has a piece that reaches no trunk, or when two tracks
+  meet.
 - Shields: vss tracks (ties to rings and trunks only) on both sides of every
   track of on, vcm and ibias, and vss trunks on both sides of their trunks.
 - Ports are labelled on Metal5 at the top edge, left to right
   inp outn senp vdd vss vcm vss ibias vss on vss ibias vss vcm vss vdd senn outp
-  inn. The boundary (FIXED_BBOX, written as prBoundary)
-  is the box of all shapes 0.3 um out, its top at the ports' ends. The LEF is a
-  CLASS BLOCK of the boundary's size, every pin on Metal5 at the top edge and
-  the rest obstructed.
+  inn, on the first trunk listed for the net or its partner. The boundary
+  (FIXED_BBOX, written as prBoundary) is the box of all shapes 0.3 um out, its
+  top at the ports' ends. The LEF is a CLASS BLOCK of the boundary's size,
+  every pin on Metal5 at the top edge and the rest obstructed.
+- The 0.25 um strips of MCA and MCB carry Metal1 and Metal2 flags outwards,
+  with 0.4 um of room beside each part for them (M1.d, M2.d and the Via2 end
+  cap).
 
 Matching
 --------
 
 The centroid of each device is the mean of its parts' centres, as placed by
 the script (build/layout/benga_ota_centroids.txt). Every pair's centroids are
-at one height, mirrored about the axis; the distance between them is:
+at one height, mirrored about the axis. The distance between them is:
 
-=====================  =====  ==============  =====================
-pair                   parts  distance (um)   arrangement
-=====================  =====  ==============  =====================
-M1/M2                  4+4    0.00            cross-quad in rows 11 and 12, own wells
-ML1/ML2                4+4    6.70            interleaved
-MT1/MT2                2+2    6.70            interleaved
-MQ1/MQ2                4+4    2.10            interleaved
-MK1/MK2                2+2    2.10            interleaved
-MS1/MS2                6+6    5.10            interleaved
-MF1/MF2                1+1    3.10            beside the axis
-CT1/CT2                2+2    6.70            interleaved
-MHA/MHB                2+2    6.70            interleaved
-M14A/M14B              2+2    17.10           interleaved about M13 (L = 16 um)
-M10A/M10B              1+1    22.90           mirrored, beside MPL and MPQ on the axis
-M12A/M12B              1+1    33.10           mirrored
-M11B/M11C              1+1    8.79            mirrored
-M11A/M11D              1+1    18.99           mirrored
-M7A/M7B                1+1    10.20           mirrored about MN7
-M8A/M8B                1+1    18.20           mirrored, own wells
-MDA/MDB                1+1    20.40           mirrored, own wells
-M9A/M9B                1+1    6.40            beside the axis, own wells
-MC1/MC3                1+1    9.60            mirrored, own wells (c1, c2)
-MC2/MC4                1+1    5.40            beside the axis, own wells
-MPU1/MPU2              1+1    26.19           switches
-MG1/MG2                1+1    2.46            switches
-MS9A/MS9B              1+1    24.83           switches, outside the shared bias devices
-RS1/RS2                4+4    8.46            interleaved parts of two segments
-RL1/RL2                4+4    3.40            interleaved
-RF1/RF2                8+8    2.22            interleaved
-R14A/R14B              4+4    3.46            interleaved, R13 on the axis
-R9A/R9B                3+3    5.18            interleaved
-RD1/RD2                2+2    2.22            interleaved
-=====================  =====  ==============  =====================
+===========  =====  =============  ==========================
+pair         parts  distance (um)  row
+===========  =====  =============  ==========================
+M1/M2        4+4    0.00           7 and 8, cross-quad
+MK1/MK2      8+8    2.10           7
+MQ1/MQ2      4+4    2.10           13
+MS1/MS2      4+4    5.10           6
+ML1/ML2      4+4    6.70           12
+MT1/MT2      2+2    6.70           12
+MHA/MHB      2+2    6.70           11
+M14A/M14B    2+2    9.10           5
+MFS1/MFS2    1+1    3.10           6
+MF1/MF2      1+1    9.30           6
+M7A/M7B      1+1    10.20          7
+M11B/M11C    1+1    12.79          13
+M10A/M10B    1+1    22.90          10
+MS9A/MS9B    1+1    24.83          8
+CT1B/CT2B    1+1    26.80          11
+M11A/M11D    1+1    30.99          13
+M12A/M12B    1+1    37.10          10
+MC1/MC3      1+1    38.96          8, own wells
+CT1A/CT2A    1+1    40.20          11
+MPU1/MPU2    1+1    42.19          13
+MC2/MC4      1+1    49.76          8, own wells
+MCA/MCB      1+1    58.16          10
+MDA/MDB      1+1    60.56          8, own wells
+M9A/M9B      1+1    62.80          7, own wells
+M8A/M8B      1+1    74.60          7, own wells
+MG1/MG2      1+1    2.46           13
+RC1/RC2      16+16  2.22           1
+RF1/RF2      8+8    2.22           2
+RD1/RD2      2+2    2.22           0
+RFS1/RFS2    4+4    2.96           0
+RL1/RL2      6+6    3.46           2
+R9A/R9B      3+3    5.18           0
+R14A/R14B    4+4    5.96           3
+RS1/RS2      4+4    6.00           0
+===========  =====  =============  ==========================
 
-Shared devices centre on the axis: M13, MN7, R13 and the split bias devices
-(MPB, MPN, MPC, MP7, MPL, the bias resistors) at x = 0. The previous drawing
-had CT1/CT2 43.8 um apart, M12A/B 43.0, M14A/B 37.8, MHA/B 31.6, M10A/B 19.8 and
-RS1/RS2 19.1. The one-finger pairs under 7 um are mirrored, not interleaved,
-since splitting them moves Gm (above); the farthest is M12A/M12B at 33.1 um.
-M14A/M14B are one 16.6 um part pitch apart; a cross-quad of two rows would
-bring them to zero for about 5 um more height.
+Shared devices centre on the axis. The one-finger pairs under 7 um are
+mirrored, not interleaved, since splitting them moves Gm (above). The own-body
+pairs moved to the ends of rows 7 and 8 for area, which took M8A/M8B from 18.2
+to 74.6 um apart, M9A/M9B from 6.4 to 62.8 um and MDA/MDB from 20.4 to 60.6 um.
+The benches draw mismatch at random and see no gradient, so this is not
+covered by any row.
 
 Capacitance of the pairs
 ------------------------
 
 Total extracted capacitance of each net of a pair (every capacitor in
-build/extracted/benga_ota.spice that touches the net; internal nets of the
-subcircuits appear as xada_NET and xcm_NET), aim within 2%:
+build/extracted/benga_ota.spice that touches the net, from the extraction of
+commit 7845bcf; internal nets of the subcircuits appear as xada_NET and
+xcm_NET):
 
 =============  ========  ========  ==========
 pair           p (fF)    n (fF)    difference
 =============  ========  ========  ==========
-inp/inn        40.66     40.41     0.60%
-outn/outp      48.63     49.25     -1.28%
-senp/senn      11.30     11.29     0.13%
-d1/d2          121.20    121.02    0.15%
-s1/s2          93.87     93.31     0.59%
-l1/l2          54.92     54.95     -0.05%
-rl1/rl2        47.05     47.30     -0.53%
-rs1/rs2        36.97     36.65     0.87%
-rf1/rf2        25.87     25.57     1.13%
-xa/xb          43.46     42.94     1.22%
-ka/kb          30.74     30.74     -0.01%
-ga/gb          62.60     62.98     -0.60%
-ya/yb          44.11     43.77     0.78%
-net1/net2      17.77     17.71     0.37%
-rsa/rsb        33.61     33.44     0.50%
-c1/c2          34.96     34.86     0.28%
+inp/inn        91.39     91.38     0.01%
+outn/outp      134.85    134.84    0.00%
+senp/senn      26.31     26.31     0.00%
+d1/d2          172.51    172.51    0.00%
+s1/s2          156.24    156.23    0.01%
+l1/l2          78.45     78.45     0.00%
+rl1/rl2        83.02     83.01     0.01%
+rs1/rs2        118.16    118.16    0.00%
+rf1/rf2        35.90     35.90     -0.01%
+rfs1/rfs2      42.95     42.95     0.00%
+xa/xb          39.19     39.20     -0.02%
+ka/kb          21.65     21.65     0.00%
+ga/gb          109.59    109.57    0.02%
+ya/yb          80.23     80.22     0.01%
+net1/net2      9.57      9.57      0.01%
+rsa/rsb        98.54     98.53     0.00%
+c1a/c2a        39.14     39.14     0.00%
+c1b/c2b        96.15     96.15     0.00%
 =============  ========  ========  ==========
 
-All sixteen pairs are within 1.3% (the previous drawing had outn 61.8 fF
-against outp 85.5 fF, and 15 of 16 pairs one-sided). What is left comes from
-the vertical order: a pair's tracks sit at mirrored heights of their row, so
-the two see the rows below and above it differently. The largest one-sided
-coupling between a pair member and a third net is s2-vss 16.9 fF against
-s1-vss 16.0 fF.
-
-The control and reference lines now couple little into the signal nets:
-on into gb and ga 0.20 fF each (11.2 fF into gb before), vcm into
-outp/outn under 0.05 fF (10 fF before), vcm into senn 0.05 fF,
-ibias into senp/senn under 0.05 fF (8.3 fF before); the largest ones are
-ibias into ga/gb 1.62/1.57 fF and vcm into c1/c2 1.23/1.27 fF, through the
-devices MHA/MHB and MC2/MC4 that join them.
+All eighteen pairs are within 0.02%, against up to 1.3% at commit e684a49, and
+the whole filter now rejects supply ripple by 100.4 dB at tt (see the failure
+note on supply ripple through the unequal halves). The nets carry more wiring
+than before (inp 91.4 fF against 42.4 fF, outn 134.9 fF against 72.4 fF), since
+each half of a track now runs to a trunk in its own half and the pair nets
+have joiners.
 
 Resistors
 ---------
@@ -221,10 +236,10 @@ Resistors
 Magic's rppd generator draws bends (snake), but its extraction of such a cell
 gives one resistor from R1 to R1, both ends on one node (seen on a trial cell).
 Each rppd is therefore drawn as straight segments, in parts of two segments
-joined at the bottom by Metal2; the parts of one resistor are joined in series
-from left to right on a link track of its own ("RS1~"), and its ends are the
-top heads of its outermost parts, a left-half net at its left end and its
-mirror at the right. The segment length comes from the kit's rppd model: the
+joined at the bottom by Metal2. The parts of one resistor are joined in series
+from left to right on link tracks (Wiring, above), and its ends are the top
+heads of its outermost parts, a left-half net at its left end and its mirror at
+the right. The segment length comes from the kit's rppd model: the
 segments together equal the schematic's bent rppd (leff = (b+1) l +
 (2 weff/1.85 + 0.18 um) b and 35 ohm um at each head), with the width as Magic
 reports it (0.63 um for 0.625 um). Segments are 24.6 to 29.6 um long.
@@ -250,9 +265,12 @@ To add a device (for example an rppd RGA in series with MDA, and RGB with MDB):
    (a MOS in a PMOS or NMOS row; `{single X}` for a shared device, `{wells A B}`
    for PMOS on their own body).
 3. Add a track for each new net to that row's `lower` list (its partner is
-   mirrored), and for each rppd its link track (`RGA~`). A net on tracks of
-   more than one row also gets a trunk in `trunks`. `make layout` names any net
-   left without a track or trunk.
+   mirrored), and for each rppd its link track (`RGA~`) and, in the centre, its
+   crossing link beside its partner's (`RGA^ RGB^` between vss shields). A net
+   on tracks of more than one row also gets a trunk in `trunks`, and a pair
+   net with pins in both halves a second one under its partner's name.
+   `make layout` names any pin left without a track and any piece without a
+   trunk.
 4. Run `signoff extract signoff/benga_ota.toml benga_ota` for the LVS match and
    `signoff run signoff/benga_ota.toml` for the rest.
 

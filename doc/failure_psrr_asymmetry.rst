@@ -1,0 +1,94 @@
+Supply ripple through the unequal halves of the drawn cell
+==========================================================
+
+With the extracted benga_ota in all four places, the whole filter rejected
+1 V of vdd ripple by only 61.2 dB at 421.7 kHz at tt, against the
+specification's 80 dB and the 170 dB of the schematic transconductors. The
+figure is from `signoff sim signoff/benga.toml psrr --corner tt --samples 0 -j 1`
+on the drawing of commit e684a49. signoff/pending held 63.6 dB at 375.8 kHz
+from an earlier run of the same row.
+
+Cause
+-----
+
+We traced the path on copies of build/extracted/benga_ota.spice run in the psrr
+deck of that run folder. The mirror image of every net was found from the
+devices on it and its position, and a capacitor and its mirror image were
+replaced by their mean.
+
+========================================================  ===========
+capacitors left unequal, all others made equal            rejection
+========================================================  ===========
+none                                                      163.0 dB
+all (the extraction as drawn)                             61.2 dB
+those of the named nets of a pair                         58.1 dB
+those of l1/l2 only                                       64.9 dB
+those of s1/s2 only                                       69.0 dB
+those of rl1/rl2 only                                     73.9 dB
+those of outn/outp only                                   77.9 dB
+those of d1/d2 only                                       83.6 dB
+those of ga/gb only                                       85.1 dB
+those of the rppd body nets only                          70.6 dB
+those of the rppd chain nets of the pair resistors only   67.8 dB
+========================================================  ===========
+
+The devices of the two halves matched, so the whole path was capacitance, and
+it was spread over many pairs. Each row drew a net of a pair on one track
+across the whole row, low in the row, and its partner across the whole row
+high in it. The two tracks had the same neighbours but not the same
+surroundings: l1 had 1.89 fF to vss and l2 3.03 fF, s1 had 5.33 fF to vdd and
+s2 4.47 fF, and in the row of MQ1/MQ2, where ga and gb share two middle tracks,
+l1 had 0.58 fF to gb but l2 only 0.15 fF to ga. The links of the rppd pairs and
+the resistor bodies under them were unequal in the same way.
+
+Tries
+-----
+
+All figures are from `signoff sim signoff/benga.toml psrr --samples 0 -j 1`
+on the working tree, with `make layout` first.
+
+1. Every track of a pair net was split at the axis: at each height the left
+   half carries a net and the right half its partner, so each track is the
+   mirror image of itself. A net with pins in both halves got a second trunk in
+   the right half, and its two trunks are joined by a Metal4 track of its own
+   above the rows. The rppd link that joins a resistor's two halves across the
+   axis got a track of its own, the two of a pair at mirrored heights. This
+   gave 78.2 dB at 450 kHz at tt.
+2. The two crossing links of each rppd pair were put on adjacent tracks in the
+   middle of their row with vss shields on either side (commit 2b7ab89). This
+   gave 82.9 dB at 354.8 kHz at tt, 83.5 dB at ss_cold and 82.3 dB at ff_hot.
+   With the same tracing, the capacitors of the pair nets to the ends of the
+   shared bias resistors (rpl, rpq, rnq, rnp, rnb, rnc, ry, rx) gave 77.8 dB on
+   their own. Those tracks ran from the resistor's end, at one side of the row,
+   to the trunks, so a pair trunk crossed them in one half only.
+3. A track of a shared net now runs as far out in one half as in the other,
+   even when its pins are on one side only (commit 31b8f5e). This gave
+   108.1 dB at 251.2 kHz at tt, 107.5 dB at ss_cold and 109.1 dB at ff_hot.
+
+Fix
+---
+
+We kept the third try. The area tries that followed (see the failure note on
+the cell's area) moved rows and tracks but kept every rule above, and the
+drawing they left gives:
+
+=======  =========  =========
+corner   rejection  worst at
+=======  =========  =========
+tt       100.4 dB   398.1 kHz
+ss_cold  101.0 dB   354.8 kHz
+ff_hot   100.3 dB   446.7 kHz
+=======  =========  =========
+
+These are from `signoff sim signoff/benga.toml psrr --samples 0 -j 1` on
+commit 7845bcf. Every pair of nets now has the same extracted capacitance to
+within 0.02%. Three parts are still not mirror images:
+
+- the two crossing links of each rppd pair, on adjacent tracks
+- the joiners above the rows, on adjacent tracks between vss shields
+- the chains of the shared resistors, whose left and right halves sit at
+  different voltages
+
+They cost about 60 dB against the equalised extraction. The longer tracks and
+the joiners add wiring as well. inp carries 91.4 fF against 42.4 fF at commit
+e684a49, and outn 134.9 fF against 72.4 fF.

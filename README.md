@@ -29,7 +29,7 @@ The design review records this deviation with its reason.
 
 The fold of benga_ota was changed for headroom at the full-scale peak, and the cell was redrawn as one mirrored half with a boundary, edge ports and a LEF.
 The table below is from the CI run before those changes.
-Figures of the new circuit come from `signoff sim` runs on the working tree of 2026-12-23, extracted unless marked:
+Figures of the new circuit come from `signoff sim` runs on the working tree of 2026-12-23, extracted unless marked. The psrr rows and the area are from runs on commit 7845bcf:
 
 | figure | new circuit | before |
 |---|---|---|
@@ -37,14 +37,14 @@ Figures of the new circuit come from `signoff sim` runs on the working tree of 2
 | the same at ff_hot with 1.14 V (mV) | -79.2 | -88.4 |
 | cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 11.1 / 19.3 / -12.3 | 1.9 / 43.2 / -47.5 |
 | the same at ff_hot with 1.14 V (mV) | -20.3 | -60.8 |
-| psrr, least differential rejection 1 kHz to 450 kHz (dB), tt | 63.6 | 43.6 |
+| psrr, least differential rejection 1 kHz to 450 kHz (dB), tt / ss_cold / ff_hot | 100.4 / 101.0 / 100.3 | 43.6 at tt |
 | psrr_mismatch, worst of 10 samples at tt (dB) | 56.8 | |
 | cmfb_pm with the peak taken, schematic (deg), tt / ss_cold / ff_hot | 55.3 / 53.0 / 57.4 | 61.2 / 62.1 / 61.6 |
 | noise, schematic (uVrms) | 284.4 | 274.8 |
 | thd_mismatch at ss_cold, worst of 10, schematic (dB) | -55.2 | -48.0 |
 | DC gain compression at ff_hot with 1.14 V, schematic (%) | 0.26 | 0.97 |
 | offset sigma of 30 samples, schematic (mV) | 3.5 | 3.70 |
-| benga_ota.area_um2 | 30208 | 73022 |
+| benga_ota.area_um2 | 28603 | 73022 |
 
 The rows still missed are in signoff/pending with their reasons.
 The CI run of this tree is named in the closing record of the change, not here, because it ran after this page was written.
@@ -83,7 +83,7 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst cas
 
 The drawn cell, from `signoff run signoff/benga_ota.toml` in the same run, has zero DRC errors in the kit's KLayout deck and an LVS match.
 That run had the previous drawing, of 73022 um2 (234 by 312 um), 4202 fF of extracted wiring and gm_linear 367.9 mVpp at tt on the extraction.
-The cell is now redrawn as one half and its mirror: benga_ota.area_um2 = 19963 (109.88 by 181.68 um), benga_ota.wiring_fF = 3162, gm_linear 390.4 mVpp at tt, SIGNOFF PASS on signoff/benga_ota.toml (doc/layout.rst).
+The cell is now redrawn as one half and its mirror, with every track the mirror image of itself: benga_ota.area_um2 = 28603 (106.58 by 268.37 um), gm_linear 433.7 mVpp at tt, and SIGNOFF OPEN on signoff/benga_ota.toml on commit 7845bcf, every check passing and the area goal open (The drawn transconductor).
 
 At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (the run above) give:
 
