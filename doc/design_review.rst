@@ -191,7 +191,7 @@ Figures in the fix column come from runs on the working tree on 2026-12-23, each
    * - 15. One-sided channels and spines in the drawn cell turned supply ripple into a differential output 43.7 dB down at 398 kHz
      - high
      - benga_ota redrawn as one mirrored half in which every track is its own mirror image: a pair net in the left half and its partner at the same height in the right, pair nets with pins in both halves joined above the rows, shared tracks equally long both sides; p/n capacitances now match within 0.02%
-     - psrr and psrr_mismatch rows; 100.4 dB at tt, 101.0 dB at ss_cold and 100.3 dB at ff_hot on the extraction (``signoff sim signoff/benga.toml psrr --samples 0`` on commit 7845bcf)
+     - psrr and psrr_mismatch rows; 100.4 dB at tt, 101.0 dB at ss_cold and 100.3 dB at ff_hot on the extraction (``signoff sim signoff/benga.toml psrr --samples 0`` on commit 7845bcf); 52.6, 50.7 and 53.6 dB in the worst of ten samples
    * - 16. One transconductor took 73,022 um2
      - high for the product
      - One well and one ring per matched group, dummies at array ends, routing over the devices: 19,963 um2 before the new fold devices, 30,208 um2 with them, 28,603 um2 with the symmetric wiring and three recorded attempts at the area

@@ -81,7 +81,10 @@ ff_hot   100.3 dB   446.7 kHz
 =======  =========  =========
 
 These are from `signoff sim signoff/benga.toml psrr --samples 0 -j 1` on
-commit 7845bcf. Every pair of nets now has the same extracted capacitance to
+commit 7845bcf. With mismatch the rejection is set by the devices, not by the
+drawing. In `signoff sim signoff/benga.toml psrr --samples 10 -j 2` on the same
+commit the worst of ten samples was 52.6 dB at tt, 50.7 dB at ss_cold and
+53.6 dB at ff_hot, just above the 50 dB of the mismatch row. Every pair of nets now has the same extracted capacitance to
 within 0.02%. Three parts are still not mirror images:
 
 - the two crossing links of each rppd pair, on adjacent tracks

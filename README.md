@@ -38,7 +38,7 @@ Figures of the new circuit come from `signoff sim` runs on the working tree of 2
 | cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 11.1 / 19.3 / -12.3 | 1.9 / 43.2 / -47.5 |
 | the same at ff_hot with 1.14 V (mV) | -20.3 | -60.8 |
 | psrr, least differential rejection 1 kHz to 450 kHz (dB), tt / ss_cold / ff_hot | 100.4 / 101.0 / 100.3 | 43.6 at tt |
-| psrr_mismatch, worst of 10 samples at tt (dB) | 56.8 | |
+| psrr_mismatch, worst of 10 samples (dB), tt / ss_cold / ff_hot | 52.6 / 50.7 / 53.6 | |
 | cmfb_pm with the peak taken, schematic (deg), tt / ss_cold / ff_hot | 55.3 / 53.0 / 57.4 | 61.2 / 62.1 / 61.6 |
 | noise, schematic (uVrms) | 284.4 | 274.8 |
 | thd_mismatch at ss_cold, worst of 10, schematic (dB) | -55.2 | -48.0 |
