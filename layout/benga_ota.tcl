@@ -135,13 +135,15 @@ set pairs {
 #   wells A B       as pair, but each part in a well and ring of its own body
 #   wells A B half  the first half of the parts (the second with "wells B A half")
 # A row of pairs and singles has one ring (vdd for PMOS, vss for NMOS and rppd)
-# and a dummy at each end. Its Metal4 tracks run over its devices, bottom to
-# top: "lower", then "centre", then the lower ones mirrored (each net swapped
-# for its partner, in reverse order), or "tracks" taken as written. Nets in one
-# entry share a height, the left one in the left half; "vss*" is a shield that
-# ties only to rings and trunks and runs as far as the tracks beside it; "RS1~"
-# are the links between the parts of RS1. Options: dummyl (L of the end
-# dummies, um), shift (the tracks moved up by this many half pitches).
+# and a dummy at each end; its wells go beyond that ring. Its Metal4 tracks run
+# over its devices, bottom to top: "lower", then "centre", then the lower ones
+# mirrored (each net swapped for its partner, in reverse order), or "tracks"
+# taken as written. A net of a pair runs in the left half of its track and its
+# partner in the right half; "vss*" is a shield that ties only to rings and
+# trunks and runs as far as the tracks beside it; "RS1~" are the links between
+# the parts of RS1 within a half, and "RS1^" the one that crosses the axis.
+# Options: dummyl (L of the end dummies, um), shift (the tracks moved up by
+# this many half pitches).
 
 set rows {
     {R {pair RS1 RS2} {pair RFS1 RFS2} {pair R9A R9B} {pair RD1 RD2}} {
@@ -206,7 +208,8 @@ set rows {
 }
 
 # Vertical trunks on Metal5 over the rows, from the axis outwards: the first on
-# the axis, each other one in the left half with its mirror in the right. Ports
+# the axis, each other one in the left half with its mirror in the right. A net
+# of a pair with pins in both halves is listed under both names. Ports
 # run up to the top edge, so that edge reads, left to right,
 # inp outn senp ... vdd vss vcm vss ibias vss on vss ibias ... senn outp inn.
 set trunks {
