@@ -9,6 +9,9 @@ Benga input-referred noise, high range
 .include ../spice/benga.spice
 .param vdd=1.2
 
+* ngspice runs .noise on its sparse solver only, not on KLU
+.option sparse
+
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDIG dvdd 0 {vdd}

@@ -7,6 +7,9 @@ Benga transconductor input-referred noise density
 .include ../build/xschem/benga_vcm.spice
 .param vdd=1.2
 
+* ngspice runs .noise on its sparse solver only, not on KLU
+.option sparse
+
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDIG dvdd 0 {vdd}

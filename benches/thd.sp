@@ -35,6 +35,12 @@ XDUT vdd 0 inp inn outp outn vcm en range_lo rst_n benga
 CLP outp 0 0.2p
 CLN outn 0 0.2p
 
+* STARTING POINT
+* Both filter nodes start at vcm. Without this the extracted filter can miss
+* its operating point, and ngspice's transient fallback then settles with
+* node A near ground, a state that a supply ramp never reaches.
+.nodeset v(xdut.node_ap)={0.375*vdd} v(xdut.node_an)={0.375*vdd} v(outp)={0.375*vdd} v(outn)={0.375*vdd}
+
 .control
 save v(outp) v(outn) v(vdd) i(vdd) v(vcm)
 tran 50n 320u 0 100n

@@ -28,7 +28,7 @@ CAPACITANCE_HZ = 450e3     # capacitances and Gm phase are read at the nominal c
 SATURATED = 0.5            # least Gm past the knee on each side, share of its small-signal value:
                            # the class-AB tail lets the current rise again past the knee, so the
                            # slope there falls to about a third of Gm, not to zero
-FIT_RANGE = 0.5            # fitted input range (V), 0.1 V past the peak of the sweeps
+FIT_RANGE = 0.6            # fitted input range (V), the whole sweep, since the knee reaches 0.5 V at ff_hot
 FIT_TOLERANCE = 0.01       # worst current error of the fit, share of the peak current
 PARAMETERS = ("gm", "cubic", "quintic", "knee", "sharpness", "beyond", "tau", "gout", "gcm", "icm", "cin", "cout")
 

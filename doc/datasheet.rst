@@ -210,7 +210,7 @@ model/benga_ota.va describes one transconductor for OpenVAF:
     each output also carries icm - gcm (v(sense common mode) - v(vcm)),
     gout between the outputs and cin, cout from each pin to ground
 
-The model bench fits these at each corner from the extracted benga_ota, with the compression fitted over +-0.5 V, and then simulates the filter with the model and with transistors.
+The model bench fits these at each corner from the extracted benga_ota, with the compression fitted over +-0.6 V, and then simulates the filter with the model and with transistors.
 The CI run gave:
 
 ============================= ======== ======== ========
