@@ -68,3 +68,24 @@ Each attempt is a 30-sample run of the offset bench at tt, plus the thd bench at
 A later review found that the larger common-mode share of attempt 2 cost about 17 degrees of common-mode loop margin for almost no offset, so MF1/MF2 and MDX/MDY went back to a quarter of the unit area, and the follower sinks moved onto their own diode.
 The circuit as it now stands gives 3.70 mV in the CI run, and the stretch row stays unmet there.
 The sinks could reach it only with more headroom at the fold node, where they sit at the edge of saturation (see the design review), or with a common-mode loop that corrects a larger branch error.
+
+On the redrawn cell
+-------------------
+
+With the new fold and the symmetric drawing the row gives 4.26 mV on the extraction, sigma of 30 samples (``signoff run signoff/benga.toml --only spec`` on commit 17eaae2; its mean is -0.69 mV, so the drawing adds no systematic offset of note).
+The rise from 3.70 to 4.52 mV and now 4.26 mV is mostly the spread of a sigma taken from 30 samples, about 13% at one standard error, because the schematic and the extraction draw their samples over different device lists and so never share a draw.
+We ran the row with other seeds (``signoff sim signoff/benga.toml offset --seed N``) to see that spread:
+
+=========================  ======  ==========
+netlist                    seed    sigma (mV)
+=========================  ======  ==========
+schematic                  1       3.50
+schematic                  2       2.83
+schematic                  3       3.24
+extraction                 1       4.26
+extraction                 2       3.58
+=========================  ======  ==========
+
+The two extracted draws still sit 0.7 mV above the mean of the three schematic ones.
+The kit draws threshold mismatch per instance scaled by its area, so splitting a device into fingers leaves its sigma as it was, and the absolute width and length terms per finger are two orders smaller.
+The remaining gap was not traced.

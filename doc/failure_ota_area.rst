@@ -52,7 +52,10 @@ What is left
 ------------
 
 The goal is not met. The drawing of the third try is kept, at 28603 um2 with
-every check of the run passing and the goal open. Fitting into 20000 um2 at
+every check of the run passing and the goal open. Doubling the lag gate MCL for
+the common-mode loop's margin then made its row 17 um taller, and the cell is
+now 106.58 by 285.37 um, 30415 um2 (`signoff run signoff/benga_ota.toml` on the
+working tree of that change). Fitting into 20000 um2 at
 this height and width would take a different plan:
 
 - two narrow MOS rows side by side, one in the middle and the other split into
