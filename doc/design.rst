@@ -77,14 +77,16 @@ Each fixed capacitor is two anti-parallel MIM halves, so that both sides of a no
 =================== ================ ================= ===============================
 capacitor           MIM half         one half (pF)     between the sides (pF)
 =================== ================ ================= ===============================
-C_A, XCA1 and XCA2  24.93 by 24.93   0.936             1.87
-C_B, XCB1 and XCB2  33.99 by 33.99   1.738             3.48
+C_A, XCA1 and XCA2  23.38 by 23.38   0.824             1.65
+C_B, XCB1 and XCB2  32.88 by 32.88   1.627             3.25
 bank A, XBA         44.16 by 44.16   2.932             5.86
 bank B, XBB         60.15 by 60.15   5.437             10.87
 =================== ================ ================= ===============================
 
 Each bank is three times its node's total high-range capacitance, so both totals grow by four in the low range, f0 falls by four and Q does not change.
-The bank MIM is 3.13 times the node's MIM on both nodes, because the node's total also holds its parasitic capacitance.
+The bank MIM is 3.56 times the node's MIM at node A and 3.34 times at node B, because the node's total also holds its parasitic capacitance.
+The symmetric drawing of benga_ota added about 0.3 pF a side at node A in wiring (three outputs, two inputs and three sense ports of the cells on it), which took f0 at tt from 432 to 406 kHz and the range ratio to 3.81, so the fixed MIM halves were cut from 24.93 and 33.99 um to 23.38 and 32.88 um and the banks kept.
+That gives 434.0, 365.7 and 518.8 kHz at tt, ss_cold and ff_hot with ratios of 4.00, 4.04 and 3.96 (``signoff sim signoff/benga.toml ac`` on the working tree of that change).
 The ac bench gives a range ratio of 4.030 on the schematic and 3.971 with the drawn transconductor at tt (README).
 Its Q, the gain relative to DC where the phase has turned by 90 degrees, lies between 0.742 and 0.759 at the crossing points of `Crossing runs <crossings.rst>`__ on the schematic.
 That is a little above 0.707, and in the formula above it corresponds to C_B between 1.74 and 1.82 times C_A rather than 2.

@@ -194,7 +194,7 @@ Figures in the fix column come from runs on the working tree on 2026-12-23, each
      - psrr and psrr_mismatch rows; 100.4 dB at tt, 101.0 dB at ss_cold and 100.3 dB at ff_hot on the extraction (``signoff sim signoff/benga.toml psrr --samples 0`` on commit 7845bcf); 52.6, 50.7 and 53.6 dB in the worst of ten samples
    * - 16. One transconductor took 73,022 um2
      - high for the product
-     - One well and one ring per matched group, dummies at array ends, routing over the devices: 19,963 um2 before the new fold devices, 30,208 um2 with them, 28,603 um2 with the symmetric wiring and three recorded attempts at the area
+     - One well and one ring per matched group, dummies at array ends, routing over the devices: 19,963 um2 before the new fold devices, 30,208 um2 with them, 28,603 um2 with the symmetric wiring and three recorded attempts at the area, 30,415 um2 with the lag gate doubled for common-mode loop margin
      - the area goal of signoff/benga_ota.toml, still open and listed in signoff/pending
    * - 17. Pairs drawn whole sat 20 to 44 um apart
      - medium
@@ -222,5 +222,5 @@ Figures in the fix column come from runs on the working tree on 2026-12-23, each
      - cmfb_pm row; on the schematic 55.3, 53.0 and 57.4 deg at tt, ss_cold and ff_hot with the peak taken (``signoff sim signoff/benga.toml cmfb --schematic``)
    * - 23. Four ss_cold mismatch samples of the thd bench reached their operating point only by the transient fallback
      - low
-     - Not yet traced. A long lag resistor made the cmfb bench fall back at the ss_cold peak as well, and the lag was shortened to 168 kOhm on a larger gate, which converges
-     - thd bench at ss_cold; not rerun with mismatch on the final fold
+     - Traced on the extraction: Newton, gmin and source stepping fail there, and ngspice's 10 us transient stops with node A near ground, a state that the filter leaves within 40 us. The filter nodes now start at vcm (.nodeset) and the fallback runs for 100 us, so it reaches the state of a supply ramp; the fallback itself is still taken at the ss_cold peak of the cmfb bench and in some ss_cold samples (Transient fallback with node A near ground)
+     - cmfb_pm, thd_mismatch and psrr_mismatch rows; signoff's note on the fallback stays

@@ -14,7 +14,7 @@ Plan
 ----
 
 Sizes are in um.
-We take benga_ota as 150 by 130, the size of the compact cell that is being drawn, and the MIM halves at the sizes of `Circuit description <design.rst>`__ (C_A 24.93, C_B 33.99, bank A 44.16, bank B 60.15).
+We take benga_ota as 150 by 130, the size of the compact cell that is being drawn, and the MIM halves at the sizes of `Circuit description <design.rst>`__ (C_A 23.38, C_B 32.88, bank A 44.16, bank B 60.15; the plan was drawn at 24.93 and 33.99).
 The two halves of each capacitor and bank are stacked across the row's centre line with a 5 um gap, and the node's trunk runs along that gap.
 
 ::

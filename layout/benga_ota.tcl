@@ -62,7 +62,7 @@ set devices {
     RFS1 R 1.0   25   7  8 {rfs1 vss vss}         RFS2
     RFS2 R 1.0   25   7  8 {rfs2 vss vss}         RFS1
     RLAG R 0.625 25  15 16 {cx cxs vss}           -
-    MCL  N 136   17   4  - {vss cxs vss vss}      -
+    MCL  N 102   17   4  - {vss cxs vss vss}      -
     RF1  R 0.625 25  15 16 {rf1 vss vss}          RF2
     RF2  R 0.625 25  15 16 {rf2 vss vss}          RF1
     MT1  P 14    5.6  2  - {s1 ibias vdd vdd}     MT2

@@ -16,10 +16,10 @@ XOTA3 vdd vss node_ap node_an outp outn sense_bp sense_bn vcm ib3 on benga_ota
 * Anti-parallel halves give both nodes the same plate parasitics. C_B = 2 C_A for
 * Q = 0.707. Sizes include the transconductor and load capacitance at 435 kHz,
 * and carry the same 1.25 scaling as Gm.
-XCA1 node_ap node_an cap_cmim w=24.93u l=24.93u m=1
-XCA2 node_an node_ap cap_cmim w=24.93u l=24.93u m=1
-XCB1 outp outn cap_cmim w=33.99u l=33.99u m=1
-XCB2 outn outp cap_cmim w=33.99u l=33.99u m=1
+XCA1 node_ap node_an cap_cmim w=23.38u l=23.38u m=1
+XCA2 node_an node_ap cap_cmim w=23.38u l=23.38u m=1
+XCB1 outp outn cap_cmim w=32.88u l=32.88u m=1
+XCB2 outn outp cap_cmim w=32.88u l=32.88u m=1
 
 * LOW-RANGE BANKS
 * Three times each node's total high-range capacitance

@@ -849,7 +849,7 @@ N 0 590 0 610 {lab=cxs}
 C {lab_pin.sym} 0 610 0 1 {name=l914 sig_type=std_logic lab=cxs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 560 0 0 {name=MCL
 l=17u
-w=136u
+w=102u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -864,9 +864,10 @@ C {lab_pin.sym} 200 510 0 1 {name=l917 sig_type=std_logic lab=vss}
 N 200 560 220 560 {lab=vss}
 C {lab_pin.sym} 220 560 0 1 {name=l918 sig_type=std_logic lab=vss}
 T {MFS1/MFS2 take 1.6 times the cx diode's current through the lag RLAG and MCL
-(a 136/17 NMOS gate at about 0.3 V, which
-leaks little into RLAG; at half that area the lag's pole-zero pair sat
-at the output loop's crossover), so the loop keeps its full DC gain for the output
+(a 102/17 NMOS gate at about 0.3 V, which
+leaks little into RLAG; at two thirds of that area the lag's pole-zero
+pair sat at the output loop's crossover, and at four thirds the
+common mode took too long to settle at start-up), so the loop keeps its full DC gain for the output
 common mode while only MF1/MF2 (half the diode's current) act above the
 lag corner. Together they are 2.1 times the diode, about 30% of the fold sinks.} -560 800 0 0 0.25 0.25 {}
 T {CASCODE BIAS FOLLOWS THE ADAPTIVE CURRENT} 500 420 0 0 0.4 0.4 {}
