@@ -32,6 +32,10 @@ Moving the pair down, below the crossover, recovers most of the phase and keeps 
 Fix
 ---
 
-MCL is 136/17 in four fingers of 34/17, which halves the lag's pole and zero.
-The loop then keeps 58.9 deg at tt, 58.0 deg at ss_cold and 59.7 deg at ff_hot at idle, and 60.2 deg at the ff_hot peak (``signoff sim signoff/benga.toml cmfb`` on the working tree of this fix).
-The lag gate's row is 17 um taller, so the cell grew from 28603 to 30415 um2.
+MCL at twice its width (136/17) gave 58.9 deg at tt, 58.0 deg at ss_cold and 59.7 deg at ff_hot at idle, 60.2 deg at the ff_hot peak and 55.1 deg at the ss_cold peak (``signoff sim signoff/benga.toml cmfb`` on the working tree of that change).
+It also doubled the slow part of the common-mode settling, and the start-up row missed its 50 us at ss_cold with 53.3 us, against 35.1 us before (CI run on a clean clone of commit eeac501).
+MCL is therefore 102/17, in four fingers of 25.5/17, one and a half times its first width, which splits the difference:
+
+FIGURES_PENDING
+
+The lag gate's row is 8.5 um taller, so the cell grew from 28603 to 29509 um2.

@@ -72,8 +72,8 @@ The sinks could reach it only with more headroom at the fold node, where they si
 On the redrawn cell
 -------------------
 
-With the new fold and the symmetric drawing the row gives 4.26 mV on the extraction, sigma of 30 samples (``signoff run signoff/benga.toml --only spec`` on commit 17eaae2; its mean is -0.69 mV, so the drawing adds no systematic offset of note).
-The rise from 3.70 to 4.52 mV and now 4.26 mV is mostly the spread of a sigma taken from 30 samples, about 13% at one standard error, because the schematic and the extraction draw their samples over different device lists and so never share a draw.
+With the new fold and the symmetric drawing the row gives 4.33 mV on the extraction, sigma of 30 samples with a mean of 1.63 mV (the spec group of `.ci/run` on a clean clone of commit eeac501), and 4.26 mV with a mean of -0.69 mV on the one-sided drawing of the new fold (``signoff run signoff/benga.toml --only spec`` on commit 17eaae2).
+The rise from 3.70 to 4.52 mV and now 4.33 mV is mostly the spread of a sigma taken from 30 samples, about 13% at one standard error, because the schematic and the extraction draw their samples over different device lists and so never share a draw.
 We ran the row with other seeds (``signoff sim signoff/benga.toml offset --seed N``) to see that spread:
 
 =========================  ======  ==========
@@ -82,10 +82,11 @@ netlist                    seed    sigma (mV)
 schematic                  1       3.50
 schematic                  2       2.83
 schematic                  3       3.24
-extraction                 1       4.26
-extraction                 2       3.58
+extraction, one-sided      1       4.26
+extraction, symmetric      2       3.58
+extraction, symmetric      1       4.33
 =========================  ======  ==========
 
-The two extracted draws still sit 0.7 mV above the mean of the three schematic ones.
+The three extracted draws still sit about 0.9 mV above the mean of the three schematic ones.
 The kit draws threshold mismatch per instance scaled by its area, so splitting a device into fingers leaves its sigma as it was, and the absolute width and length terms per finger are two orders smaller.
 The remaining gap was not traced.

@@ -52,9 +52,9 @@ What is left
 ------------
 
 The goal is not met. The drawing of the third try is kept, at 28603 um2 with
-every check of the run passing and the goal open. Doubling the lag gate MCL for
-the common-mode loop's margin then made its row 17 um taller, and the cell is
-now 106.58 by 285.37 um, 30415 um2 (`signoff run signoff/benga_ota.toml` on the
+every check of the run passing and the goal open. Widening the lag gate MCL by half
+for the common-mode loop's margin then made its row 8.5 um taller, and the cell
+is now 106.58 by 276.87 um, 29509 um2 (`signoff run signoff/benga_ota.toml` on the
 working tree of that change). Fitting into 20000 um2 at
 this height and width would take a different plan:
 

@@ -20,9 +20,9 @@ Figures below come from `signoff run signoff/benga_ota.toml` and
 errors in the kit's KLayout deck, an LVS match, the LEF check passed, the
 planted fault caught and gm_linear 433.7 mVpp at tt on the extraction. The
 area goal is not met, so the run ends SIGNOFF OPEN (see the failure note on the
-area of the drawn transconductor). The lag gate MCL was then drawn at twice its
+area of the drawn transconductor). The lag gate MCL was then drawn at one and a half times its
 width (see the failure note on the common-mode lag at the output loop's
-crossover), which made row 9 17 um taller; the boundary, the area and the row
+crossover), which made row 9 8.5 um taller; the boundary, the area and the row
 table below are from that drawing (`signoff run signoff/benga_ota.toml` on the
 working tree of that change, again SIGNOFF OPEN with only the area goal open).
 The matching and capacitance tables are from commit 7845bcf, since the change
@@ -31,8 +31,8 @@ moves no pair.
 =========================  ===========================================
 figure                     value
 =========================  ===========================================
-boundary                   106.58 by 285.37 um
-benga_ota.area_um2         30415 (goal: at most 20000, not met)
+boundary                   106.58 by 276.87 um
+benga_ota.area_um2         29509 (goal: at most 20000, not met)
 extracted capacitance      5434 fF, all capacitors (4465 at e684a49)
 =========================  ===========================================
 
@@ -61,12 +61,12 @@ row    ring  devices, outer end to axis (left half)                       width 
              M8A/M8B, M9A/M9B
 8      vss   MS9A/MS9B; MNB MNP MNQ MNC MDY MDX on the axis; wells:       86.0 x 15.9        189.3
              M2/M1 (second half), MDA/MDB, MC2/MC4, MC1/MC3
-9      vss   MCL (shared)                                                 76.8 x 35.9        215.8
-10     vdd   MPC, MP7, MCA/MCB, M12A/M12B, M10A/M10B; MPL, MPQ on the     101.3 x 8.8        238.7
+9      vss   MCL (shared)                                                 76.8 x 27.4        211.5
+10     vdd   MPC, MP7, MCA/MCB, M12A/M12B, M10A/M10B; MPL, MPQ on the     101.3 x 8.8        230.2
              axis
-11     vdd   MHA/MHB, CT1A/CT2A, CT1B/CT2B, MPN; MPB on the axis          87.3 x 8.2         247.6
-12     vdd   ML1/ML2, MT1/MT2                                             94.0 x 9.6         256.8
-13     vdd   MQ1/MQ2, MPU2/MPU1, M11A/M11D, M11B/M11C, MG1/MG2, MPD       65.5 x 7.9         266.0
+11     vdd   MHA/MHB, CT1A/CT2A, CT1B/CT2B, MPN; MPB on the axis          87.3 x 8.2         239.1
+12     vdd   ML1/ML2, MT1/MT2                                             94.0 x 9.6         248.3
+13     vdd   MQ1/MQ2, MPU2/MPU1, M11A/M11D, M11B/M11C, MG1/MG2, MPD       65.5 x 7.9         257.5
 =====  ====  ===========================================================  =================  ===========
 
 Widths are to the outer rings; heights are the row's extent with its tracks.
