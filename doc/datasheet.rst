@@ -26,6 +26,7 @@ Sources of the figures
 
 Every figure of a row below comes from the ``.ci/run`` on a clean clone of commit 8767d0e on 2026-12-23, which ended SIGNOFF PASS for both configurations in 10.6 minutes.
 A second ``.ci/run`` on a clean clone of 70f7c64, after a refactor of the model bench, printed the same figures for every row in 9.5 minutes.
+The circuit has since changed: a new fold for headroom at the peak, the transconductor redrawn as one mirrored half, and MIM halves resized for its wiring. Those tables are not yet redone from a run of the present circuit, whose figures are in the Results of the README (bench logs of a clean-clone ``.ci/run`` of commit 4bd2c82 that was stopped in the cmfb bench and gave no verdict).
 In that run the four transconductors are the capacitance extraction of the drawn benga_ota, and benga_bias, benga_vcm and benga_bank are simulated from their schematics with estimated wire loads.
 signoff labels such rows "met on the schematic", because those three cells have no layout.
 The control logic is the Yosys netlist of kit standard cells in every analog bench.
@@ -236,7 +237,7 @@ Layout
 
 .. image:: img/layout.png
 
-benga_ota is drawn by a Magic script from the kit's device generators as one half and its mirror, 106.58 by 268.37 um (28603 um2, over the 20000 um2 goal), with 5434 fF of extracted capacitance in all (`signoff run signoff/benga_ota.toml` on commit 7845bcf).
+benga_ota is drawn by a Magic script from the kit's device generators as one half and its mirror, 106.58 by 276.87 um (29509 um2, over the 20000 um2 goal) with the lag gate widened, and 106.58 by 268.37 um with 5434 fF of extracted capacitance in all before that (`signoff run signoff/benga_ota.toml` on commit 7845bcf).
 Its DRC in the kit's KLayout deck is clean, its LVS matches, its LEF passes signoff's check, and each p/n pair of nets has its partner's extracted capacitance within 0.02%.
 The rows, the matched groups with their centroid distances and the pairs' capacitances are in `The drawn transconductor <layout.rst>`__.
 The filter results on this page were simulated with the previous drawing (73022 um2).

@@ -33,9 +33,18 @@ Fix
 ---
 
 MCL at twice its width (136/17) gave 58.9 deg at tt, 58.0 deg at ss_cold and 59.7 deg at ff_hot at idle, 60.2 deg at the ff_hot peak and 55.1 deg at the ss_cold peak (``signoff sim signoff/benga.toml cmfb`` on the working tree of that change).
-It also doubled the slow part of the common-mode settling, and the start-up row missed its 50 us at ss_cold with 53.3 us, against 35.1 us before (CI run on a clean clone of commit eeac501).
+It also doubled the slow part of the common-mode settling, and the start-up row missed its 50 us at ss_cold with 53.3 us, against 35.1 us before (the spec group of `.ci/run` on a clean clone of commit eeac501, stopped after that group).
 MCL is therefore 102/17, in four fingers of 25.5/17, one and a half times its first width, which splits the difference:
 
-FIGURES_PENDING
+=========  ==============  =========
+corner     idle            peak
+=========  ==============  =========
+tt         54.2 deg        not measured
+ss_cold    53.2 deg        not measured
+ff_hot     54.9 deg        55.3 deg
+=========  ==============  =========
+
+The start-up row then gives 30.2, 44.8 and 23.1 us (``signoff sim signoff/benga.toml cmfb startup peak`` on the working tree of commit 405e1d2).
+The peaks at tt and ss_cold reach their operating point only by ngspice's transient fallback, and with this gate the fallback did not finish (see Transient fallback with node A near ground), so the row stays open in signoff/pending.
 
 The lag gate's row is 8.5 um taller, so the cell grew from 28603 to 29509 um2.

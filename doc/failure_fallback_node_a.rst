@@ -26,3 +26,4 @@ What is left
 
 The fallback is still taken at the ss_cold peak of the cmfb bench and in some ss_cold mismatch samples, so signoff's note on it stays.
 Finer gmin and source stepping and more Newton iterations (gminsteps, srcsteps, itl1) were tried at the ss_cold peak and did not converge either.
+With the final circuit (lag gate 102/17 and the resized MIM halves) the fallback at the tt and ss_cold peaks of the cmfb bench did not finish in 32 minutes in a clean-clone `.ci/run` of commit 4bd2c82, nor in 8 minutes alone on an idle machine, while with the first gate (68/17) it took 2.4 minutes at the ss_cold peak. A supply ramp in the fallback (the last optran setting at 10 us) did not finish in that time either. Those two points of cmfb_pm are therefore not measured, and the row is listed in signoff/pending.

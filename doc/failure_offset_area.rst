@@ -85,8 +85,9 @@ schematic                  3       3.24
 extraction, one-sided      1       4.26
 extraction, symmetric      2       3.58
 extraction, symmetric      1       4.33
+extraction, final          1       3.86
 =========================  ======  ==========
 
-The three extracted draws still sit about 0.9 mV above the mean of the three schematic ones.
+The last line is the clean-clone `.ci/run` of commit 4bd2c82, whose DC circuit differs from that of eeac501 only in the lag gate's width: its MIM halves were resized, and the kit draws their mismatch too, so every later draw moves. The four extracted draws still sit about 0.8 mV above the mean of the three schematic ones.
 The kit draws threshold mismatch per instance scaled by its area, so splitting a device into fingers leaves its sigma as it was, and the absolute width and length terms per finger are two orders smaller.
 The remaining gap was not traced.

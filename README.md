@@ -28,26 +28,39 @@ The design review records this deviation with its reason.
 ## Results
 
 The fold of benga_ota was changed for headroom at the full-scale peak, and the cell was redrawn as one mirrored half with a boundary, edge ports and a LEF.
-The table below is from the CI run before those changes.
-Figures of the new circuit come from `signoff sim` runs on the working tree of 2026-12-23, extracted unless marked. The psrr rows and the area are from runs on commit 7845bcf:
+The figures of the new circuit below come from a `.ci/run` on a clean clone of commit 4bd2c82 with an empty HOME on 2026-12-24, read from its bench logs: that run was stopped after 34 minutes in the cmfb bench, whose two peak runs at tt and ss_cold had not reached an operating point (Transient fallback with node A near ground), so it gave no verdict.
+The cmfb figures come from `signoff sim signoff/benga.toml cmfb startup peak` on the working tree of commit 405e1d2, the same circuit.
+The column before is the CI run of the signed-off design (commit 8767d0e) described further down.
 
 | figure | new circuit | before |
 |---|---|---|
-| peak_saturation, least margin at +-200 mV (mV), tt / ss_cold / ff_hot | 28.3 / 32.9 / -34.9 | -25.0 / -20.2 / -60.6 |
-| the same at ff_hot with 1.14 V (mV) | -79.2 | -88.4 |
-| cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 11.1 / 19.3 / -12.3 | 1.9 / 43.2 / -47.5 |
-| the same at ff_hot with 1.14 V (mV) | -20.3 | -60.8 |
-| psrr, least differential rejection 1 kHz to 450 kHz (dB), tt / ss_cold / ff_hot | 100.4 / 101.0 / 100.3 | 43.6 at tt |
-| psrr_mismatch, worst of 10 samples (dB), tt / ss_cold / ff_hot | 52.6 / 50.7 / 53.6 | |
-| cmfb_pm with the peak taken, schematic (deg), tt / ss_cold / ff_hot | 55.3 / 53.0 / 57.4 | 61.2 / 62.1 / 61.6 |
-| noise, schematic (uVrms) | 284.4 | 274.8 |
-| thd_mismatch at ss_cold, worst of 10, schematic (dB) | -55.2 | -48.0 |
-| DC gain compression at ff_hot with 1.14 V, schematic (%) | 0.26 | 0.97 |
-| offset sigma of 30 samples, schematic (mV) | 3.5 | 3.70 |
-| benga_ota.area_um2 | 28603 | 73022 |
+| f0_high (kHz), tt / ss_cold / ff_hot | 434.0 / 365.7 / 518.8 | 427.2 / 358.7 / 510.9 |
+| f0_ratio, tt / ss_cold / ff_hot | 4.004 / 4.039 / 3.959 | 3.971 / 3.988 / 3.951 |
+| thd_high (dB), tt / ss_cold / ff_hot | -82.2 / -69.5 / -75.3 | -77.4 / -59.0 / -66.7 |
+| thd_mismatch, worst of 10 (dB), tt / ss_cold / ff_hot | -60.0 / -55.1 / -63.9 | -61.9 / -48.5 / -61.6 |
+| thd_mismatch_hot_low, worst of 10 at ff_hot with 1.14 V (dB) | -57.0 | |
+| gm_linear at tt (mVpp) | 433.7 | 367.9 |
+| noise, input-referred (uVrms) | 288.1 | 279.3 |
+| power at full scale (uW) | 94.9 | 92.2 |
+| cmfb_pm at idle (deg), tt / ss_cold / ff_hot | 54.2 / 53.2 / 54.9 | 61.2 / 62.1 / 61.6 |
+| cmfb_pm at the peak (deg), tt / ss_cold / ff_hot | not measured / not measured / 55.3 | |
+| adabias_pm (deg), tt / ss_cold / ff_hot | 88.5 / 89.1 / 87.8 | 80.6 / 81.3 / 79.9 |
+| startup (us), tt / ss_cold / ff_hot | 30.2 / 44.8 / 23.1 | 13.7 / 14.8 / 14.7 |
+| function, rejection at 4 f0 (dB), tt / ss_cold / ff_hot | 25.5 / 28.6 / 22.2 | 25.5 / 28.6 / 22.2 |
+| model_f0 (%), tt / ss_cold / ff_hot | -0.29 / -0.28 / -0.30 | -0.07 / -0.03 / -0.17 |
+| peak_saturation, least margin at +-200 mV (mV), tt / ss_cold / ff_hot | 28.5 / 32.5 / -36.5 | -25.0 / -20.2 / -60.6 |
+| the same at ff_hot with 1.14 V (mV) | -80.5 | -88.4 |
+| cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 12.0 / 20.5 / -11.7 | 1.9 / 43.2 / -47.5 |
+| the same at ff_hot with 1.14 V (mV) | -19.7 | -60.8 |
+| psrr (dB), tt / ss_cold / ff_hot | 99.6 / 100.0 / 99.6 | 43.6 at tt |
+| psrr_mismatch, worst of 10 (dB), tt / ss_cold | 51.8 / 48.9 | |
+| offset sigma of 30 samples (mV) | 3.86 | 4.52 |
+| benga_ota.area_um2 | 29509 | 73022 |
 
-The rows still missed are in signoff/pending with their reasons.
-The CI run of this tree is named in the closing record of the change, not here, because it ran after this page was written.
+The psrr_mismatch figure at ss_cold is from `signoff sim signoff/benga.toml psrr --corner ss_cold --samples 10` on the working tree of 405e1d2, since the CI run stopped before its last samples.
+The rows still missed, and cmfb_pm at the two peaks that were not measured, are in signoff/pending with their reasons.
+
+### The signed-off design
 
 Every figure below comes from the `.ci/run` on a clean clone of commit 8767d0e, with an empty HOME, on 2026-12-23.
 It took 10.6 minutes, and both `signoff run signoff/benga.toml` and `signoff run signoff/benga_ota.toml` ended SIGNOFF PASS, with all five planted faults caught.
@@ -83,7 +96,7 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst cas
 
 The drawn cell, from `signoff run signoff/benga_ota.toml` in the same run, has zero DRC errors in the kit's KLayout deck and an LVS match.
 That run had the previous drawing, of 73022 um2 (234 by 312 um), 4202 fF of extracted wiring and gm_linear 367.9 mVpp at tt on the extraction.
-The cell is now redrawn as one half and its mirror, with every track the mirror image of itself: benga_ota.area_um2 = 28603 (106.58 by 268.37 um), gm_linear 433.7 mVpp at tt, and SIGNOFF OPEN on signoff/benga_ota.toml on commit 7845bcf, every check passing and the area goal open (The drawn transconductor).
+The cell is now redrawn as one half and its mirror, with every track the mirror image of itself: benga_ota.area_um2 = 29509 (106.58 by 276.87 um) with the lag gate widened, gm_linear 433.7 mVpp at tt, and SIGNOFF OPEN on signoff/benga_ota.toml on commit 7845bcf (28603 um2 then), every check passing and the area goal open (The drawn transconductor).
 
 At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (the run above) give:
 
