@@ -72,7 +72,7 @@ IPBNL 0 outnl dc 0 ac {ib}
 * STARTING POINT
 * Both filter nodes start at vcm. Without this the extracted filter can miss
 * its operating point, and ngspice's transient fallback then settles with
-* node A near ground, a state that a supply ramp never reaches.
+* node A near ground, a state that the filter leaves again within 40 us.
 .nodeset v(aph)={0.375*vdd} v(anh)={0.375*vdd} v(outph)={0.375*vdd} v(outnh)={0.375*vdd}
 .nodeset v(apl)={0.375*vdd} v(anl)={0.375*vdd} v(outpl)={0.375*vdd} v(outnl)={0.375*vdd}
 

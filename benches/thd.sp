@@ -38,7 +38,7 @@ CLN outn 0 0.2p
 * STARTING POINT
 * Both filter nodes start at vcm. Without this the extracted filter can miss
 * its operating point, and ngspice's transient fallback then settles with
-* node A near ground, a state that a supply ramp never reaches.
+* node A near ground, a state that the filter leaves again within 40 us.
 .nodeset v(xdut.node_ap)={0.375*vdd} v(xdut.node_an)={0.375*vdd} v(outp)={0.375*vdd} v(outn)={0.375*vdd}
 
 .control
