@@ -10,7 +10,7 @@ Cause
 The common-mode share is split: MF1/MF2 act at every frequency, and MFS1/MFS2, with about three times their current, see cx through the lag of RLAG and the gate of MCL.
 Their sum is a pole-zero pair in the loop, the zero about four times above the pole, and it takes up to about 38 deg of phase midway between them.
 With the 68/17 gate the pair sat around the crossover of the node B loop (0.35 MHz), so most of that phase was lost exactly there.
-The symmetric drawing added capacitance to the sense and output nets (senp 12.5 to 26.3 fF, outp 72 to 135 fF, the vcm-side sense tails 66 to 96 fF), which cost the last 3 deg.
+The symmetric drawing added capacitance to the sense and output nets (senp 12.5 to 26.3 fF, outp 72 to 135 fF, the vcm-side sense tails 66 to 96 fF), and the loop lost 3 deg with that drawing; which net took them was not traced.
 
 Tries
 -----
