@@ -32,7 +32,7 @@ signoff labels such rows "met on the schematic", because those three cells have 
 The control logic is the Yosys netlist of kit standard cells in every analog bench.
 A figure marked model comes from the Verilog-A model of benga_ota, characterised from the extraction at the same corner.
 
-The curves come from ``make plots``, run in the working tree on 2026-12-23 on the same design, except the THD curve, which comes from ``make sweeps`` on the model.
+The curves come from ``make plots``, run in the working tree on 2026-12-23 on the signed-off design, before the new fold and the symmetric drawing, except the THD curve, which comes from ``make sweeps`` on the model of that design. They are not yet redrawn for the present circuit.
 
 Ports
 -----
