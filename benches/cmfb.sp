@@ -1,6 +1,9 @@
 Benga common-mode loop gain at node A and node B, both ranges, at idle and at the peak
 * A loop probe (series voltage plus shunt current, two runs each) stands between
 * each node of benga_biquad and its sense ports, which the top level ties together.
+* One filter is simulated at a time, its range set by the parameter lo: with
+* both filters in one circuit the extracted operating point at the peak found
+* neither gmin nor source stepping, and with one it does.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -12,6 +15,7 @@ Benga common-mode loop gain at node A and node B, both ranges, at idle and at th
 .param vdd=1.2
 .param va=1 ia=0 vb=0 ib=0
 .param vdiff=0
+.param lo=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -21,115 +25,111 @@ VDIG dvdd 0 {vdd}
 VSIG sig 0 {vdiff}
 
 * DIGITAL PINS
+* lo=0: high range, bank off and cleared; lo=1: low range, bank on
 VON pinon 0 {vdd}
+VLO pinlo 0 {lo*vdd}
 XDON on pinon dvdd 0 sg13g2_buf_1
 XDOFF on_n pinon dvdd 0 sg13g2_inv_1
-XDBH bankh on_n dvdd 0 sg13g2_buf_1
-XDCH clearh on_n dvdd 0 sg13g2_inv_1
-XDBL bankl pinon dvdd 0 sg13g2_buf_1
-XDCL clearl pinon dvdd 0 sg13g2_inv_1
+XDB bank pinlo dvdd 0 sg13g2_buf_1
+XDC clear pinlo dvdd 0 sg13g2_inv_1
 
-* HIGH RANGE
-XBIASH vdd 0 on on_n ih1 ih2 ih3 ih4 benga_bias
-XVCMH vdd 0 on on_n vcmh benga_vcm
-ESPH sph vcmh sig 0 0.5
-ESNH snh vcmh sig 0 -0.5
-RSPH sph inph 1k
-RSNH snh innh 1k
-XBQH vdd 0 inph innh outph outnh aph anh saph sanh sbph sbnh
-+ vcmh ih1 ih2 ih3 ih4 on bankh clearh benga_biquad
-CLPH outph 0 0.2p
-CLNH outnh 0 0.2p
-VPAPH aph saph dc 0 ac {va}
-VPANH anh sanh dc 0 ac {va}
-IPAPH 0 aph dc 0 ac {ia}
-IPANH 0 anh dc 0 ac {ia}
-VPBPH outph sbph dc 0 ac {vb}
-VPBNH outnh sbnh dc 0 ac {vb}
-IPBPH 0 outph dc 0 ac {ib}
-IPBNH 0 outnh dc 0 ac {ib}
-
-* LOW RANGE
-XBIASL vdd 0 on on_n il1 il2 il3 il4 benga_bias
-XVCML vdd 0 on on_n vcml benga_vcm
-ESPL spl vcml sig 0 0.5
-ESNL snl vcml sig 0 -0.5
-RSPL spl inpl 1k
-RSNL snl innl 1k
-XBQL vdd 0 inpl innl outpl outnl apl anl sapl sanl sbpl sbnl
-+ vcml il1 il2 il3 il4 on bankl clearl benga_biquad
-CLPL outpl 0 0.2p
-CLNL outnl 0 0.2p
-VPAPL apl sapl dc 0 ac {va}
-VPANL anl sanl dc 0 ac {va}
-IPAPL 0 apl dc 0 ac {ia}
-IPANL 0 anl dc 0 ac {ia}
-VPBPL outpl sbpl dc 0 ac {vb}
-VPBNL outnl sbnl dc 0 ac {vb}
-IPBPL 0 outpl dc 0 ac {ib}
-IPBNL 0 outnl dc 0 ac {ib}
+* FILTER
+XBIAS vdd 0 on on_n ib1 ib2 ib3 ib4 benga_bias
+XVCM vdd 0 on on_n vcm benga_vcm
+ESP sp vcm sig 0 0.5
+ESN sn vcm sig 0 -0.5
+RSP sp inp 1k
+RSN sn inn 1k
+XBQ vdd 0 inp inn outp outn ap an sap san sbp sbn
++ vcm ib1 ib2 ib3 ib4 on bank clear benga_biquad
+CLP outp 0 0.2p
+CLN outn 0 0.2p
+VPAP ap sap dc 0 ac {va}
+VPAN an san dc 0 ac {va}
+IPAP 0 ap dc 0 ac {ia}
+IPAN 0 an dc 0 ac {ia}
+VPBP outp sbp dc 0 ac {vb}
+VPBN outn sbn dc 0 ac {vb}
+IPBP 0 outp dc 0 ac {ib}
+IPBN 0 outn dc 0 ac {ib}
 
 * STARTING POINT
-* Both filter nodes start at vcm. Without this the extracted filter can miss
-* its operating point, and ngspice's transient fallback then settles with
-* node A near ground, a state that the filter leaves again within 40 us.
-.nodeset v(aph)={0.375*vdd} v(anh)={0.375*vdd} v(outph)={0.375*vdd} v(outnh)={0.375*vdd}
-.nodeset v(apl)={0.375*vdd} v(anl)={0.375*vdd} v(outpl)={0.375*vdd} v(outnl)={0.375*vdd}
+* Node A starts at vcm and the outputs at vcm plus and minus half the input,
+* where the filter's unity DC gain puts them. Without this the extracted
+* filter can miss its operating point, and ngspice's transient fallback then
+* settles with node A near ground, a state that the filter leaves again
+* within 40 us.
+.nodeset v(ap)={0.375*vdd} v(an)={0.375*vdd}
+.nodeset v(outp)={0.375*vdd+vdiff/2} v(outn)={0.375*vdd-vdiff/2}
 
 .control
+* No transient fallback: where gmin and source stepping both fail, the run
+* stops with an error instead of taking the end of a transient as its
+* operating point (at the ss_cold peak that transient ran past 30 minutes).
+optran 1 1 1 0 100u 0
+set strict_errorhandling
+
 * Every loop is probed at idle and with 200 mV of DC differential input, the
-* peak of 400 mVpp, where the sense pairs steer furthest.
+* peak of 400 mVpp, where the sense pairs steer furthest, in each range.
 set sets = ( idle peak )
+set ranges = ( high low )
 let index = 0
 foreach input 0 0.2
   let index = index + 1
   set name = $sets[$&index]
   alterparam vdiff=$input
+  let rindex = 0
+  foreach range 0 1
+    let rindex = rindex + 1
+    set rname = $ranges[$&rindex]
+    alterparam lo=$range
 
-  * node A: voltage run, then current run
-  alterparam va=1
-  reset
-  ac dec 20 1k 1g
-  set a1 = $curplot
-  alterparam va=0
-  alterparam ia=1
-  reset
-  ac dec 20 1k 1g
-  set a2 = $curplot
+    * node A: voltage run, then current run
+    alterparam va=1
+    reset
+    ac dec 20 1k 1g
+    set a1_{$rname} = $curplot
+    alterparam va=0
+    alterparam ia=1
+    reset
+    ac dec 20 1k 1g
+    set a2_{$rname} = $curplot
 
-  * node B
-  alterparam ia=0
-  alterparam vb=1
-  reset
-  ac dec 20 1k 1g
-  set b1 = $curplot
-  alterparam vb=0
-  alterparam ib=1
-  reset
-  ac dec 20 1k 1g
-  set b2 = $curplot
-  alterparam ib=0
+    * node B
+    alterparam ia=0
+    alterparam vb=1
+    reset
+    ac dec 20 1k 1g
+    set b1_{$rname} = $curplot
+    alterparam vb=0
+    alterparam ib=1
+    reset
+    ac dec 20 1k 1g
+    set b2_{$rname} = $curplot
+    alterparam ib=0
+    alterparam va=1
+  end
 
   * return ratio from the two runs at each probe
-  let v1 = {$a1}.v(aph)
-  let i1 = {$a1}.i(vpaph)
-  let v2 = {$a2}.v(aph)
-  let i2 = {$a2}.i(vpaph)
+  let v1 = {$a1_high}.v(ap)
+  let i1 = {$a1_high}.i(vpap)
+  let v2 = {$a2_high}.v(ap)
+  let i2 = {$a2_high}.i(vpap)
   let node_a_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-  let v1 = {$a1}.v(apl)
-  let i1 = {$a1}.i(vpapl)
-  let v2 = {$a2}.v(apl)
-  let i2 = {$a2}.i(vpapl)
+  let v1 = {$a1_low}.v(ap)
+  let i1 = {$a1_low}.i(vpap)
+  let v2 = {$a2_low}.v(ap)
+  let i2 = {$a2_low}.i(vpap)
   let node_a_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-  let v1 = {$b1}.v(outph)
-  let i1 = {$b1}.i(vpbph)
-  let v2 = {$b2}.v(outph)
-  let i2 = {$b2}.i(vpbph)
+  let v1 = {$b1_high}.v(outp)
+  let i1 = {$b1_high}.i(vpbp)
+  let v2 = {$b2_high}.v(outp)
+  let i2 = {$b2_high}.i(vpbp)
   let node_b_high = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-  let v1 = {$b1}.v(outpl)
-  let i1 = {$b1}.i(vpbpl)
-  let v2 = {$b2}.v(outpl)
-  let i2 = {$b2}.i(vpbpl)
+  let v1 = {$b1_low}.v(outp)
+  let i1 = {$b1_low}.i(vpbp)
+  let v2 = {$b2_low}.v(outp)
+  let i2 = {$b2_low}.i(vpbp)
   let node_b_low = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
   set wr_singlescale
   set wr_vecnames

@@ -43,10 +43,15 @@ CLN outn 0 0.2p
 
 .control
 save v(outp) v(outn) v(vdd) i(vdd) v(vcm)
-tran 50n 320u 0 100n
+* One period from 100 us, 80 us after the tone starts, at most 200 ns a step.
+* On the extraction this gave the same THD to the printed digits as two
+* periods from 120 us at 100 ns (tt) and as two periods from 80 us at 200 ns
+* (ss_cold mismatch samples 1 and 2), with cm_full within 2 uV, in about a
+* quarter of the time of the first.
+tran 50n 200u 0 200n
 let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran cm_idle avg cm_error from=5u to=19u
-meas tran cm_full avg cm_error from=120u to=320u
+meas tran cm_full avg cm_error from=100u to=200u
 let cm_idle_mv = 1000 * cm_idle
 let cm_full_mv = 1000 * cm_full
 echo "cm_idle_mv = $&cm_idle_mv"

@@ -21,9 +21,30 @@ Fix
 - The cmfb, thd and psrr benches start the filter nodes at vcm with .nodeset. This alone lets the tt peak of the cmfb bench converge by source stepping.
 - The transient fallback runs for 100 us (optran in the spice init of signoff/benga.toml), long enough to reach the state that a supply ramp reaches. The ss_cold peak of the cmfb bench then gives node A at 0.443 V and outputs at 0.547 and 0.348 V, and a margin that agrees with the idle one.
 
+Second fix: one filter at a time
+--------------------------------
+
+With the final circuit (lag gate 102/17 and the resized MIM halves) the fallback at the tt and ss_cold peaks of the cmfb bench did not finish in 32 minutes in a clean-clone `.ci/run` of commit 4bd2c82, nor in 8 minutes alone on an idle machine, while with the first gate (68/17) it took 2.4 minutes at the ss_cold peak.
+A supply ramp in the fallback (the last optran setting at 10 us) did not finish in that time either.
+The CI of commit c2544d0 ended in 3753 s, half an hour of it in these two runs and the same two runs again under the cmfb_sense_swap fault.
+
+Scratch operating points of the cmfb deck at the tt peak (2026-12-24, ngspice 45, KLU) showed that the size of the circuit decides it:
+
+- both filters, all eight transconductors extracted: Newton, gmin and source stepping fail;
+- the same with the extraction swapped for the schematic in all but one or two transconductor positions of each filter: dynamic gmin stepping converges; with three of four extracted it fails again;
+- one filter alone, four transconductors extracted: source stepping converges, and at tt the peak margin is 52.6 deg.
+
+The cmfb bench therefore simulates one filter, its range set by a parameter, and runs each probe in each range in turn (16 operating points a corner instead of 8 of a circuit twice the size).
+At ff_hot all 16 points converge by gmin stepping, and at tt the 8 idle points by gmin stepping and the 8 peak points by source stepping (signoff sim signoff/benga.toml cmfb on the working tree of c2544d0).
+
 What is left
 ------------
 
-The fallback is still taken at the ss_cold peak of the cmfb bench and in some ss_cold mismatch samples, so signoff's note on it stays.
-Finer gmin and source stepping and more Newton iterations (gminsteps, srcsteps, itl1) were tried at the ss_cold peak and did not converge either.
-With the final circuit (lag gate 102/17 and the resized MIM halves) the fallback at the tt and ss_cold peaks of the cmfb bench did not finish in 32 minutes in a clean-clone `.ci/run` of commit 4bd2c82, nor in 8 minutes alone on an idle machine, while with the first gate (68/17) it took 2.4 minutes at the ss_cold peak. A supply ramp in the fallback (the last optran setting at 10 us) did not finish in that time either. Those two points of cmfb_pm are therefore not measured, and the row is listed in signoff/pending.
+At the ss_cold peak one filter still finds no operating point: at ss_cold the extraction converges by plain Newton with 50 mV of DC input and by gmin stepping with 100 mV, and fails from 150 mV.
+These were tried there, one filter, without success: finer dynamic gmin steps (gminfactor 1.5, 2 and 3), spice3 gmin and source stepping in 20 steps (gminsteps, srcsteps), 300 to 2000 Newton iterations (itl1, itl2), ngspice's node damping (nodedamping), a stronger pivot (pivrel 0.1), the sparse solver instead of KLU, looser tolerances (reltol 1e-3, abstol 1e-10, vntol 1e-5), and nodesets on all 192 named nets of the four transconductors at the schematic's solution of the same point.
+The last cannot help gmin or source stepping, which start again from zero, and plain Newton from those nodesets fails within 500 iterations; in that run source stepping stopped with node ga of the first transconductor's adaptive bias near 2 mV instead of about 0.69 V.
+The schematic converges at the same point by dynamic gmin stepping and gives 60.0 deg.
+The extracted OTA differs from the schematic in its split devices, its resistors drawn as 314 rppd segments instead of 26 rppd devices, and the nets between them; which of them traps the stepping was not found.
+
+The cmfb bench now turns ngspice's transient fallback off (optran with a zero step) and stops with an error where no operating point is found, so the ss_cold corner of cmfb_pm is not measured and stays in signoff/pending, and with it the cmfb_sense_swap fault, whose row fails without the fault there.
+The thd and psrr benches keep the 100 us fallback; signoff's note on it stays for their ss_cold mismatch samples.
