@@ -47,4 +47,4 @@ The schematic converges at the same point by dynamic gmin stepping and gives 60.
 The extracted OTA differs from the schematic in its split devices, its resistors drawn as 314 rppd segments instead of 26 rppd devices, and the nets between them; which of them traps the stepping was not found.
 
 The cmfb bench now turns ngspice's transient fallback off (optran with a zero step) and stops with an error where no operating point is found, so the ss_cold corner of cmfb_pm is not measured and stays in signoff/pending, and with it the cmfb_sense_swap fault, whose row fails without the fault there.
-The thd and psrr benches keep the 100 us fallback; signoff's note on it stays for their ss_cold mismatch samples.
+The thd and psrr benches keep the 100 us fallback; signoff's note on it stays for their ss_cold mismatch samples (in the clean-clone `.ci/run` of commit a4e3c18, samples 4, 5, 8, 9 and 10 of the thd bench and 3, 4, 5, 8, 9 and 10 of the psrr bench). That run took 25.1 minutes: 16.5 for the spec group and 7.7 for the faults.

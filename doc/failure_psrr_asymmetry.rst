@@ -95,3 +95,32 @@ within 0.02%. Three parts are still not mirror images:
 They cost about 60 dB against the equalised extraction. The longer tracks and
 the joiners add wiring as well. inp carries 91.4 fF against 42.4 fF at commit
 e684a49, and outn 134.9 fF against 72.4 fF.
+
+The mismatch path
+-----------------
+
+The mismatch row psrr_mismatch stays below its 50 dB at ss_cold: 48.9 dB in
+sample 5, the worst of ten (signoff/pending). Its path was traced in copies of
+the run folder of that sample from the clean-clone `.ci/run` of commit 54e1f58,
+with the same seed and the extracted cell, at 100 kHz to 1 MHz:
+
+======================================================  =====================
+ripple on                                               least rejection
+======================================================  =====================
+vdd of the four transconductors only                    47.8 dB at 251 kHz
+vdd of the vcm generator only                           62.3 dB at 251 kHz
+vdd of the bias generator only                          69.7 dB at 251 kHz
+vdd of the control logic only                           88.6 dB at 316 kHz
+======================================================  =====================
+
+The bias and vcm generators, which are not drawn yet and could change without a
+new drawing, are not the path: it is in the transconductors' own supply. Their
+PMOS bias gates (ibias, pl and pcas) are diodes to vdd inside each cell, and
+a rejection that falls as the frequency rises towards the peak of the filter
+suggested that those gates lag vdd through their capacitance to ground. A
+capacitor from each of the three nets to vdd in every transconductor, in the
+same copy with all supplies rippled, moved the worst point from 48.9 dB to
+49.4 dB with 0.3 pF and to 50.0 dB with 1 pF. So that is not the main path
+either, and this first try was not carried into the cell. Which mismatched
+devices carry the rest is not traced yet; the next step is a sweep that
+mismatches one pair of the cell at a time.

@@ -23,8 +23,9 @@ area goal is not met, so the run ends SIGNOFF OPEN (see the failure note on the
 area of the drawn transconductor). The lag gate MCL was then drawn at one and a half times its
 width (see the failure note on the common-mode lag at the output loop's
 crossover), which made row 9 8.5 um taller; the boundary, the area and the row
-table below are from that drawing (`signoff run signoff/benga_ota.toml` on the
-working tree of that change, again SIGNOFF OPEN with only the area goal open).
+table below are from that drawing, which the clean-clone `.ci/run` of commit
+a4e3c18 checked: zero DRC errors, an LVS match, the LEF check and the layout
+fault passing, and SIGNOFF OPEN with only the area goal open.
 The matching and capacitance tables are from commit 7845bcf, since the change
 moves no pair.
 

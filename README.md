@@ -28,8 +28,8 @@ The design review records this deviation with its reason.
 ## Results
 
 The fold of benga_ota was changed for headroom at the full-scale peak, and the cell was redrawn as one mirrored half with a boundary, edge ports and a LEF.
-The figures of the new circuit below come from a `.ci/run` on a clean clone of commit 4bd2c82 with an empty HOME on 2026-12-24, read from its bench logs: that run was stopped after 34 minutes in the cmfb bench, whose two peak runs at tt and ss_cold had not reached an operating point (Transient fallback with node A near ground), so it gave no verdict.
-The cmfb figures come from `signoff sim signoff/benga.toml cmfb startup peak` on the working tree of commit 405e1d2, the same circuit.
+The figures of the new circuit below come from a `.ci/run` on a clean clone of commit a4e3c18 with an empty HOME on 2026-12-24, which took 25.1 minutes and ended SIGNOFF OPEN for both configurations, with only the items of signoff/pending failing.
+The cmfb bench there stopped at ss_cold, where the 200 mV peak reaches no operating point (Transient fallback with node A near ground); the ss_cold idle margin below is read from the idle data that it had written, with `python3 -m benga.loop`.
 The column before is the CI run of the signed-off design (commit 8767d0e) described further down.
 
 | figure | new circuit | before |
@@ -40,10 +40,11 @@ The column before is the CI run of the signed-off design (commit 8767d0e) descri
 | thd_mismatch, worst of 10 (dB), tt / ss_cold / ff_hot | -60.0 / -55.1 / -63.9 | -61.9 / -48.5 / -61.6 |
 | thd_mismatch_hot_low, worst of 10 at ff_hot with 1.14 V (dB) | -57.0 | |
 | gm_linear at tt (mVpp) | 433.7 | 367.9 |
+| gm_linear_mismatch, least of 10 at tt (mVpp) | 407.0 | |
 | noise, input-referred (uVrms) | 288.1 | 279.3 |
 | power at full scale (uW) | 94.9 | 92.2 |
 | cmfb_pm at idle (deg), tt / ss_cold / ff_hot | 54.2 / 53.2 / 54.9 | 61.2 / 62.1 / 61.6 |
-| cmfb_pm at the peak (deg), tt / ss_cold / ff_hot | not measured / not measured / 55.3 | |
+| cmfb_pm at the peak (deg), tt / ss_cold / ff_hot | 52.6 / not measured / 55.3 | |
 | adabias_pm (deg), tt / ss_cold / ff_hot | 88.5 / 89.1 / 87.8 | 80.6 / 81.3 / 79.9 |
 | startup (us), tt / ss_cold / ff_hot | 30.2 / 44.8 / 23.1 | 13.7 / 14.8 / 14.7 |
 | function, rejection at 4 f0 (dB), tt / ss_cold / ff_hot | 25.5 / 28.6 / 22.2 | 25.5 / 28.6 / 22.2 |
@@ -53,12 +54,13 @@ The column before is the CI run of the signed-off design (commit 8767d0e) descri
 | cm_full, output common mode at the peak (mV), tt / ss_cold / ff_hot | 12.0 / 20.5 / -11.7 | 1.9 / 43.2 / -47.5 |
 | the same at ff_hot with 1.14 V (mV) | -19.7 | -60.8 |
 | psrr (dB), tt / ss_cold / ff_hot | 99.6 / 100.0 / 99.6 | 43.6 at tt |
-| psrr_mismatch, worst of 10 (dB), tt / ss_cold | 51.8 / 48.9 | |
+| psrr_mismatch, worst of 10 (dB), tt / ss_cold / ff_hot | 51.8 / 48.9 / 55.8 | |
 | offset sigma of 30 samples (mV) | 3.86 | 4.52 |
 | benga_ota.area_um2 | 29509 | 73022 |
 
-The psrr_mismatch figure at ss_cold is from `signoff sim signoff/benga.toml psrr --corner ss_cold --samples 10` on the working tree of 405e1d2, since the CI run stopped before its last samples.
-The rows still missed, and cmfb_pm at the two peaks that were not measured, are in signoff/pending with their reasons.
+THD is now taken over one period from 100 us, at most 200 ns a step, which gave the same figures as the two periods of the earlier bench (the thd deck says where this was compared).
+signoff notes that the thd and psrr benches found their operating point only by ngspice's 100 us transient fallback in ss_cold mismatch samples 4, 5, 8, 9 and 10 (thd) and 3, 4, 5, 8, 9 and 10 (psrr).
+The rows still missed, cmfb_pm at the ss_cold peak and the cmfb_sense_swap fault that depends on it are in signoff/pending with their reasons.
 
 ### The signed-off design
 
@@ -96,7 +98,7 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst cas
 
 The drawn cell, from `signoff run signoff/benga_ota.toml` in the same run, has zero DRC errors in the kit's KLayout deck and an LVS match.
 That run had the previous drawing, of 73022 um2 (234 by 312 um), 4202 fF of extracted wiring and gm_linear 367.9 mVpp at tt on the extraction.
-The cell is now redrawn as one half and its mirror, with every track the mirror image of itself: benga_ota.area_um2 = 29509 (106.58 by 276.87 um) with the lag gate widened, gm_linear 433.7 mVpp at tt, and SIGNOFF OPEN on signoff/benga_ota.toml on commit 7845bcf (28603 um2 then), every check passing and the area goal open (The drawn transconductor).
+The cell is now redrawn as one half and its mirror, with every track the mirror image of itself: benga_ota.area_um2 = 29509 (106.58 by 276.87 um) with the lag gate widened, gm_linear 433.7 mVpp at tt, and SIGNOFF OPEN on signoff/benga_ota.toml in the clean-clone run of a4e3c18, with DRC, LVS, the LEF check, the gm rows and the layout fault passing and the area goal open (The drawn transconductor).
 
 At tt, the schematic with its estimated wire loads (the CI run on a clean clone of 2026-12-23 before the cell was drawn, with 0.5 um power-down switches) and the extracted transconductor (the run above) give:
 
@@ -122,7 +124,7 @@ The offset sigma rose from 3.70 to 4.52 mV.
 The current schematic, without wire loads and with the 1 um switches, still gives 3.70 mV (`signoff sim signoff/benga.toml offset --corner tt --schematic`), so the rise comes with the extraction, where each finger is a device of its own with its own mismatch.
 We have not found its cause.
 
-signoff notes that the thd bench found its operating point only by ngspice's transient fallback in four of the ten ss_cold mismatch samples (samples 2, 4, 6 and 7).
+In that run of the signed-off design, signoff noted that the thd bench found its operating point only by ngspice's transient fallback in four of the ten ss_cold mismatch samples (samples 2, 4, 6 and 7).
 The same four samples do so on the commit before the model and the logic came in (a `signoff sim signoff/benga.toml thd --corner ss_cold` of 9677b46 on 2026-12-23, with the same THD figures).
 Their THD is taken over the last two periods, from 120 to 320 us of the transient.
 
