@@ -55,10 +55,8 @@ IPBN 0 outn dc 0 ac {ib}
 
 * STARTING POINT
 * Node A starts at vcm and the outputs at vcm plus and minus half the input,
-* where the filter's unity DC gain puts them. Without this the extracted
-* filter can miss its operating point, and ngspice's transient fallback then
-* settles with node A near ground, a state that the filter leaves again
-* within 40 us.
+* where the filter's unity DC gain puts them. These seed Newton's first try
+* only: gmin and source stepping start again from zero.
 .nodeset v(ap)={0.375*vdd} v(an)={0.375*vdd}
 .nodeset v(outp)={0.375*vdd+vdiff/2} v(outn)={0.375*vdd-vdiff/2}
 

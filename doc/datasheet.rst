@@ -26,7 +26,7 @@ Sources of the figures
 
 Every figure of a row below comes from the ``.ci/run`` on a clean clone of commit 8767d0e on 2026-12-23, which ended SIGNOFF PASS for both configurations in 10.6 minutes.
 A second ``.ci/run`` on a clean clone of 70f7c64, after a refactor of the model bench, printed the same figures for every row in 9.5 minutes.
-The circuit has since changed: a new fold for headroom at the peak, the transconductor redrawn as one mirrored half, and MIM halves resized for its wiring. Those tables are not yet redone from a run of the present circuit, whose figures are in the Results of the README (bench logs of a clean-clone ``.ci/run`` of commit 4bd2c82 that was stopped in the cmfb bench and gave no verdict).
+The circuit has since changed: a new fold for headroom at the peak, the transconductor redrawn as one mirrored half, and MIM halves resized for its wiring. Those tables are not yet redone from a run of the present circuit, whose figures are in the Results of the README (the clean-clone ``.ci/run`` of commit a4e3c18, which ended SIGNOFF OPEN with only the items of signoff/pending failing).
 In that run the four transconductors are the capacitance extraction of the drawn benga_ota, and benga_bias, benga_vcm and benga_bank are simulated from their schematics with estimated wire loads.
 signoff labels such rows "met on the schematic", because those three cells have no layout.
 The control logic is the Yosys netlist of kit standard cells in every analog bench.
@@ -66,7 +66,7 @@ output load                              high-impedance input of at most 0.2 pF 
 ======================================== ================================================
 
 The CI corners are tt (1.2 V, 27 C, typical passives), ss_cold (ss, 1.14 V, -20 C, worst-case rppd and MIM) and ff_hot (ff, 1.26 V, 85 C, best-case rppd and MIM).
-Runs at the crossings between them are recorded in `Crossing runs <crossings.rst>`__, on the schematic.
+Runs at the crossings between them are recorded in `Crossing runs <crossings.rst>`__, now on the extraction of the drawn benga_ota.
 
 Results
 -------
@@ -254,7 +254,7 @@ Application notes
 Open items
 ----------
 
-signoff/pending holds three items, each still missed after three recorded attempts:
+For the signed-off design, signoff/pending held three items, each still missed after three recorded attempts (the present list is in the README's Open items):
 
 - The offset stretch row, 4.52 mV sigma with the extracted transconductors (3.70 mV on the schematic) against 3 mV.
 - DC gain compression at hot, low supply, 0.96% extracted at ff_hot with 1.14 V against our own 0.5% aim (`DC gain compression at hot, low supply <failure_fold_headroom.rst>`__).

@@ -314,4 +314,4 @@ With mismatch, at slow transistors, best-case passives, 1.14 V and -20 C with th
 The class-A output branch is sized to keep current at the ss_cold peak, and THD there is -58.8 dB on the schematic (design review) and -59.0 dB with the drawn transconductor (README).
 
 The output side is tightest at hot, low supply instead, where the output swings down to about 0.33 V and the NMOS saturation voltages grow.
-A DC full-scale input there compresses the DC gain by up to 0.97% against a 0.5% aim, and that case stays open (`DC gain compression at hot, low supply <failure_fold_headroom.rst>`__).
+A DC full-scale input there compresses the DC gain by up to 0.97% against a 0.5% aim, which left that case open with the old fold (`DC gain compression at hot, low supply <failure_fold_headroom.rst>`__); with the new fold it is 0.33% on the extraction (Crossing runs, point ff_bcs_hot_low).

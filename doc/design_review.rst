@@ -77,7 +77,7 @@ Its five findings, with what was done:
    * - Output common mode 25 to 51 mV below vcm and the fold node rising with temperature left the NMOS cascodes in triode at the negative peak; THD was -41.5 dB at 1.14 V and 85 C
      - high
      - Unit resistors halved (50 mV in the sinks), the ncas diode on three unit resistors, and the load replica re-centred so that the branch balances with the common-mode share on
-     - thd_high at the CI corners; doc/crossings.rst: -51.3 dB at ff_hot with 1.14 V and -56.5 dB at ss_cold with 85 C
+     - thd_high at the CI corners; doc/crossings.rst (its schematic run of 2026-12-23): -51.3 dB at ff_hot with 1.14 V and -56.5 dB at ss_cold with 85 C
    * - Power-down left 11 uA flowing through the adaptive followers and shapers, whose inputs fall to 0 V with vcm
      - medium
      - benga_ota and benga_adabias take ``on``; off, the follower gates are pulled to vdd and switches open the shaper branches
@@ -123,7 +123,7 @@ The fixes changed the transconductor, and a reader who had no part in them then 
    * - No operating point at tt, 1.26 V and -20 C in any operating-point bench
      - medium
      - No node lacked a DC path there. The failure followed the followers' triode state, and with the level shift alone the first circuit converged
-     - doc/crossings.rst: offset, ac and thd find their operating point at tt, ss_cold and ff_hot with 1.26 V and -20 C
+     - doc/crossings.rst (its schematic run of 2026-12-23): offset, ac and thd find their operating point at tt, ss_cold and ff_hot with 1.26 V and -20 C
    * - The outputs floated in power-down, and the job bench reached its operating point only through the transient fallback
      - medium
      - PMOS pull-ups MPU1/MPU2 take the outputs and node A to vdd while on is low, and MPD takes ibias to vdd (doc/failure_powerdown_outputs.rst)
@@ -131,7 +131,7 @@ The fixes changed the transconductor, and a reader who had no part in them then 
    * - A DC full-scale input compressed the DC gain by 0.87% at ff_hot with 1.14 V
      - low
      - A dc_transfer bench now prints the compression and the output common mode. A wider common-mode sense and a larger fold-node margin were tried and not kept (doc/failure_fold_headroom.rst)
-     - open after three recorded tries: 0.97% at ff_hot with 1.14 V against the 0.5% aim (0.96% extracted), and two more hot, low-supply crossings above 0.5% (doc/crossings.rst), listed in signoff/pending; 0.01% at tt, 0.35% at ss_cold and 0.13% at ff_hot
+     - open after three recorded tries: 0.97% at ff_hot with 1.14 V against the 0.5% aim (0.96% extracted), and two more hot, low-supply crossings above 0.5% (doc/crossings.rst), then listed in signoff/pending; 0.01% at tt, 0.35% at ss_cold and 0.13% at ff_hot. With the new fold (finding 21) it is 0.33% at ff_hot with 1.14 V on the extraction (doc/crossings.rst, run of 2026-12-24), and the item is closed
 
 Review of the reworked transconductor
 -------------------------------------

@@ -26,9 +26,9 @@ Second fix: one filter at a time
 
 With the final circuit (lag gate 102/17 and the resized MIM halves) the fallback at the tt and ss_cold peaks of the cmfb bench did not finish in 32 minutes in a clean-clone `.ci/run` of commit 4bd2c82, nor in 8 minutes alone on an idle machine, while with the first gate (68/17) it took 2.4 minutes at the ss_cold peak.
 A supply ramp in the fallback (the last optran setting at 10 us) did not finish in that time either.
-The CI of commit c2544d0 ended in 3753 s, half an hour of it in these two runs and the same two runs again under the cmfb_sense_swap fault.
+The CI of commit c2544d0 took 3753 s, 1806 s of them in the faults group, where the cmfb_sense_swap fault ran the same cmfb bench again.
 
-Scratch operating points of the cmfb deck at the tt peak (2026-12-24, ngspice 45, KLU) showed that the size of the circuit decides it:
+Scratch operating points of the cmfb deck at the tt peak (2026-12-24, ngspice 45, KLU) pointed to the size of the circuit:
 
 - both filters, all eight transconductors extracted: Newton, gmin and source stepping fail;
 - the same with the extraction swapped for the schematic in all but one or two transconductor positions of each filter: dynamic gmin stepping converges; with three of four extracted it fails again;
@@ -41,8 +41,9 @@ What is left
 ------------
 
 At the ss_cold peak one filter still finds no operating point: at ss_cold the extraction converges by plain Newton with 50 mV of DC input and by gmin stepping with 100 mV, and fails from 150 mV.
-These were tried there, one filter, without success: finer dynamic gmin steps (gminfactor 1.5, 2 and 3), spice3 gmin and source stepping in 20 steps (gminsteps, srcsteps), 300 to 2000 Newton iterations (itl1, itl2), ngspice's node damping (nodedamping), a stronger pivot (pivrel 0.1), the sparse solver instead of KLU, looser tolerances (reltol 1e-3, abstol 1e-10, vntol 1e-5), and nodesets on all 192 named nets of the four transconductors at the schematic's solution of the same point.
-The last cannot help gmin or source stepping, which start again from zero, and plain Newton from those nodesets fails within 500 iterations; in that run source stepping stopped with node ga of the first transconductor's adaptive bias near 2 mV instead of about 0.69 V.
+These were tried there on one filter, without success: spice3 gmin and source stepping in 20 steps (gminsteps, srcsteps), 300 and 500 Newton iterations (itl1), ngspice's node damping with 200 iterations a step (nodedamping, itl2), the sparse solver instead of KLU, looser tolerances (reltol 1e-3, abstol 1e-10, vntol 1e-5), and nodesets on all 192 named nets of the four transconductors at the schematic's solution of the same point.
+Before the split, at the tt peak with both filters, finer dynamic gmin steps (gminfactor 1.5, 2 and 3), 500 Newton iterations and a stronger pivot (pivrel 0.1) failed too; 1 GOhm from every node to ground (rshunt 1e9) converged by source stepping but moved the output common mode by 53 mV, so it was not used.
+The nodesets cannot help gmin or source stepping, which start again from zero, and plain Newton from them fails within 500 iterations; in the run with them source stepping stopped with node ga of the first transconductor's adaptive bias near 2 mV instead of about 0.69 V.
 The schematic converges at the same point by dynamic gmin stepping and gives 60.0 deg.
 The extracted OTA differs from the schematic in its split devices, its resistors drawn as 314 rppd segments instead of 26 rppd devices, and the nets between them; which of them traps the stepping was not found.
 

@@ -27,3 +27,13 @@ Tries
 After three recorded tries the case stays open in signoff/pending with its best figure, 0.96% with the extracted transconductors (``signoff sim signoff/benga.toml dc_transfer --corner ff_hot --at vdd=1.14``, scratch run on 2026-12-23) and 0.97% on the schematic.
 Each try trades hot, low supply against ss_cold, because the fold stack and the output common mode share one bias across both corners.
 A common-mode loop with more static gain at node A, or an output common mode a little above 0.375 vdd, would move it, and both change the architecture.
+
+Closed with the new fold
+------------------------
+
+The fold of finding 21 of the design review (weak-inversion cascodes and
+sinks, a cascode bias that follows the adaptive current) gives 0.33% at
+ff_hot with 1.14 V, 0.27% at fast transistors, worst-case passives, 1.14 V and
+85 C, and 0.23% at slow transistors, best-case passives, 1.14 V and 85 C, all
+on the extraction of the drawn cell (`make crossings` of 2026-12-24, Crossing
+runs), inside the 0.5% aim. The case is no longer in signoff/pending.

@@ -121,6 +121,42 @@ suggested that those gates lag vdd through their capacitance to ground. A
 capacitor from each of the three nets to vdd in every transconductor, in the
 same copy with all supplies rippled, moved the worst point from 48.9 dB to
 49.4 dB with 0.3 pF and to 50.0 dB with 1 pF. So that is not the main path
-either, and this first try was not carried into the cell. Which mismatched
-devices carry the rest is not traced yet; the next step is a sweep that
-mismatches one pair of the cell at a time.
+either, and this first try was not carried into the cell. 
+A second trace measured how much each device turns the ripple into a
+differential output: on the schematic cells at ss_cold without mismatch (worst
+point 167.5 dB from 1 kHz to 450 kHz), one device at a time was made 1% wider
+in all four transconductors (scratch runs of the psrr deck, 2026-12-24):
+
+==========================================  ================
+device made 1% wider                        least rejection
+==========================================  ================
+M14A or M14B (adaptive sink copies)         57.4 dB
+RL1 or RL2 (load degeneration)              57.7 dB
+R14A or R14B (sink copy degeneration)       60.1 dB
+RF1 or RF2 (common-mode share)              60.9 dB
+RFS1 or RFS2 (lag-filtered share)           61.7 dB
+M11A to M11D (adaptive tail copies)         62.7 dB
+RS2 (fold sink degeneration)                64.5 dB
+MT1 or MT2 (input tails)                    66.9 dB
+MF, MS and MFS pairs                        70.7 to 71.2 dB
+M1 or M2, ML1 or ML2, MK1 or MK2            76.5 to 80.5 dB
+MQ, RD, the cmfb pairs and the followers    above 89 dB
+==========================================  ================
+
+(RS1 gave 25.0 dB, but that run found its operating point only by ngspice's
+10 us transient fallback and is not counted.) The currents that reach the
+fold from the sinks and the loads carry the ripple, so that a mismatch of the
+sink and load pairs, not of the input pair, sets the rejection. Since
+bypassing the PMOS gates did little, the ripple current most likely enters
+through the capacitance of the PMOS wells and drains to vdd and through the
+adaptive bias, whose copies M11, M12 and M14 follow the gates ga and gb. No
+change to the cell was made from this yet.
+
+With M14A 1% wider, the PMOS wells were then given a supply of their own in
+the same copy: ripple on everything gives 57.4 dB, on the wells alone
+49.6 dB and on everything but the wells 47.4 dB. The body path (a well at
+vdd under a PMOS whose source sits below vdd, such as the cascodes MQ1/MQ2
+and the loads behind RL) and the path through sources and gates are each
+8 to 10 dB worse than their sum: the two partly cancel. A fix therefore
+has to treat both, or keep their cancellation over corners and samples; it
+is not drawn yet.

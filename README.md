@@ -133,17 +133,24 @@ The datasheet (doc/datasheet.rst) gives every row with its source, the figures p
 ## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it.
-It holds three items, each still missed after three recorded attempts, and none of them gates a binding row:
+In the clean-clone run of a4e3c18 these failed, each listed there:
 
 | item | best figure | aim |
 |---|---|---|
-| offset stretch row, sigma of 30 samples | 4.52 mV extracted, 3.70 mV on the schematic | at most 3 mV |
-| DC gain compression at ff_hot with 1.14 V | 0.96% extracted, 0.97% on the schematic | at most 0.5%, our own aim |
-| flat Gm range with mismatch at slow transistors, best-case passives, 1.14 V, -20 C, source 25 mV high | 291.9 mVpp extracted, 299.7 mVpp on the schematic, in one of ten samples | at least 300 mVpp |
+| peak_saturation, least margin at +-200 mV | -36.5 mV at ff_hot (28.5 at tt, 32.5 at ss_cold), three tries | at least 25 mV |
+| peak_saturation_hot_low | -80.5 mV at ff_hot with 1.14 V, three tries | at least 25 mV |
+| cm_full | 20.5 mV at ss_cold, three tries | within 20 mV |
+| psrr_mismatch, worst of 10 | 48.9 dB at ss_cold, two traces, no fix drawn yet | at least 50 dB |
+| cmfb_pm at the ss_cold peak | not measured: no operating point (53.2 deg at ss_cold idle) | at least 45 deg |
+| fault cmfb_sense_swap | not judged, as its row fails without it at ss_cold | caught |
+| benga_ota.area_um2 | 29509 um2, three attempts | at most 20000 um2 |
+| offset stretch row, sigma of 30 samples | 3.86 mV extracted | at most 3 mV |
+| flat Gm range with mismatch at slow transistors, best-case passives, 1.14 V, -20 C, source 25 mV high | 295.6 mVpp extracted in one of ten samples | at least 300 mVpp |
 
-Each has a failure note in doc/ with its tries.
-Runs between the CI corners are recorded in doc/crossings.rst, which `make crossings` writes.
-The recorded runs were made on the schematic before the cell was drawn, and were not repeated on the extraction.
+signoff/pending also holds the cells not drawn yet (benga_bias, benga_vcm, benga_bank) and the whole-filter macro.
+Each miss has a failure note in doc/ with its tries.
+DC gain compression at ff_hot with 1.14 V, open with the old fold at 0.96%, is 0.33% on the extraction of the new fold (doc/crossings.rst, point ff_bcs_hot_low), inside the 0.5% aim.
+Runs between the CI corners are recorded in doc/crossings.rst, which `make crossings` writes; its last run, on 2026-12-24, was on the extraction of the drawn benga_ota, and there the cmfb bench found no operating point at five cold points.
 
 ## Ports
 
