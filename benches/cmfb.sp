@@ -105,7 +105,6 @@ foreach input 0 0.2
     ac dec 20 1k 1g
     set b2_{$rname} = $curplot
     alterparam ib=0
-    alterparam va=1
   end
 
   * return ratio from the two runs at each probe
