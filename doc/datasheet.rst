@@ -2,7 +2,7 @@ Benga datasheet
 ===============
 
 Benga is an anti-alias filter for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
-It is a fully differential second-order Gm-C Butterworth low-pass with 0 dB of passband gain.
+It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24), with 0 dB gain.
 A static pin selects a cutoff of 450 kHz or 112.5 kHz, so that the ADC can run at either of two sample rates.
 
 Each of its four identical transconductors is a PMOS pair in weak inversion with rppd degeneration between its sources, folded into NMOS cascodes.
@@ -74,8 +74,8 @@ Results
 =================================================== ================ ======== ======== ======== ==========
 row                                                 limit            tt       ss_cold  ff_hot   source
 =================================================== ================ ======== ======== ======== ==========
-f0_high, cutoff in the high range (kHz)             337.5 to 562.5   427.2    358.7    510.9    extracted
-f0_ratio, high over low cutoff                      3.6 to 4.4       3.971    3.988    3.951    extracted
+f0_high, -3 dB cutoff in the high range (kHz)       337.5 to 562.5   427.2    358.7    510.9    extracted
+f0_ratio, ratio of the -3 dB cutoffs                3.6 to 4.4       3.971    3.988    3.951    extracted
 thd_high, 10 kHz, 400 mVpp (dB)                     at most -40      -77.4    -59.0    -66.7    extracted
 gm_linear, one benga_ota (mVpp)                     at least 300     367.9                      extracted
 noise, input-referred, 1 kHz to 1 MHz (uVrms)       at most 300      279.3                      extracted
@@ -163,9 +163,9 @@ Power-down and start-up
 
 .. image:: img/startup.png
 
-With en or rst_n low the IP draws 0.08 uA at tt and 0.95 uA at ff_hot.
+With en low the IP draws 2.52 uA at ff_hot with 1.14 V and 0.42 to 0.48 uA at the cold points (off_ua of the startup bench in `Crossing runs <crossings.rst>`__, made on 2026-12-24; the ff_hot point is ff_bcs_hot_low).
 The bias and vcm cells are off, every mirror of the transconductors is cut off, and small PMOS switches hold the outputs and node A at vdd, so no node floats.
-After a supply ramp with en high, or after en rises, the bias and the output common mode settle to 0.2% within 14.8 us at every CI corner (startup row).
+After a supply ramp with en high, or after en rises, the bias and the output common mode settle within 2 mV in 44.8 us at ss_cold and 48.6 us at ss with 1.26 V and -20 C, counted from the start of a 10 us supply ramp or from the en edge (startup row; 44.8 us in the clean-clone ``.ci/run`` of commit a4e3c18, 48.6 us at point ss_wcs_cold_high of `Crossing runs <crossings.rst>`__, made on 2026-12-24).
 The curve shows the ramp to 10 us and en low from 60 to 80 us at tt.
 
 The bank switches move the cutoff only while the filter is on. With en low, benga_ctrl clears both banks.
@@ -249,7 +249,7 @@ Application notes
 - **Driving an ADC.** A switched-capacitor ADC input must not sit on the outputs directly, because its charge kicks would land on the integrator. Put a buffer between them, and sample after the filter has settled.
 - **Input common mode.** Feed the signal about the vcm pin, within +-25 mV. vcm is 0.375 vdd, high impedance, and must see gate loads only.
 - **Range pin.** range_lo is static. Every bench holds it through its run, and none measures the settling after a change.
-- **Reset and enable.** rst_n low or en low powers the IP down. Allow 15 us after both are high again, the settling time of the startup row.
+- **Reset and enable.** rst_n low or en low powers the IP down. Allow 50 us after both are high again, the limit of the startup row.
 
 Open items
 ----------

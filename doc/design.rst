@@ -1,7 +1,7 @@
 Circuit description
 ===================
 
-Benga is a fully differential second-order Gm-C low-pass filter with a Butterworth response and 0 dB of passband gain, for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
+Benga is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24), with 0 dB gain, for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
 Four identical transconductors and two integrating capacitors set the response.
 A static range pin switches a capacitor bank onto each integrating node, which moves the cutoff from 450 kHz to 112.5 kHz.
 
@@ -65,6 +65,7 @@ With four equal transconductors of Gm, and C_A and C_B the total differential ca
 
     w0 = 2 pi f0 = Gm / sqrt(C_A C_B)        Q = sqrt(C_A / C_B)
 
+The f0_high and f0_ratio rows measure the -3 dB frequency, which lies above w0 / (2 pi) while Q is above 0.707.
 The DC gain is the ratio of OTA1 to OTA2, which is 1 for identical cells, and Butterworth (Q = 0.707) needs C_B = 2 C_A.
 We damp node A rather than node B because OTA3's noise refers to the input through 1 + s C_A / Gm, while OTA1, OTA2 and OTA4 refer with a weight of one.
 Damping node B instead would raise the integrated input noise of the same cells by about a third.

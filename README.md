@@ -1,7 +1,7 @@
 # Benga
 
 Benga is an anti-alias filter IP for microcontrollers on IHP SG13G2 at 1.2 V.
-It is a fully differential second-order Gm-C Butterworth low-pass with 0 dB gain.
+It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `make crossings` on 2026-12-24), with 0 dB gain.
 A static range pin sets its cutoff to 450 kHz or 112.5 kHz, so that the MCU's ADC can run at either of two sample rates.
 Each transconductor is a degenerated PMOS pair in weak inversion, linearised by class-AB adaptive biasing.
 A flipped-voltage-follower block raises the tail current only as the pair starts to lose gain.
@@ -34,8 +34,8 @@ The column before is the CI run of the signed-off design (commit 8767d0e) descri
 
 | figure | new circuit | before |
 |---|---|---|
-| f0_high (kHz), tt / ss_cold / ff_hot | 434.0 / 365.7 / 518.8 | 427.2 / 358.7 / 510.9 |
-| f0_ratio, tt / ss_cold / ff_hot | 4.004 / 4.039 / 3.959 | 3.971 / 3.988 / 3.951 |
+| f0_high, -3 dB cutoff in the high range (kHz), tt / ss_cold / ff_hot | 434.0 / 365.7 / 518.8 | 427.2 / 358.7 / 510.9 |
+| f0_ratio, ratio of the -3 dB cutoffs, tt / ss_cold / ff_hot | 4.004 / 4.039 / 3.959 | 3.971 / 3.988 / 3.951 |
 | thd_high (dB), tt / ss_cold / ff_hot | -82.2 / -69.5 / -75.3 | -77.4 / -59.0 / -66.7 |
 | thd_mismatch, worst of 10 (dB), tt / ss_cold / ff_hot | -60.0 / -55.1 / -63.9 | -61.9 / -48.5 / -61.6 |
 | thd_mismatch_hot_low, worst of 10 at ff_hot with 1.14 V (dB) | -57.0 | |
@@ -74,8 +74,8 @@ Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM worst cas
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_high, cutoff in the high range (kHz) | 337.5 to 562.5 | 427.2 | 358.7 | 510.9 | met |
-| f0_ratio, high over low range | 3.6 to 4.4 | 3.971 | 3.988 | 3.951 | met |
+| f0_high, -3 dB cutoff in the high range (kHz) | 337.5 to 562.5 | 427.2 | 358.7 | 510.9 | met |
+| f0_ratio, ratio of the -3 dB cutoffs | 3.6 to 4.4 | 3.971 | 3.988 | 3.951 | met |
 | thd_high, 10 kHz, 400 mVpp, extracted core (dB) | at most -40 | -77.4 | -59.0 | -66.7 | met |
 | gm_linear, flat Gm range of one benga_ota (mVpp) | at least 300 | 367.9 | | | met at tt, the only corner the specification names |
 | noise, input-referred, 1 kHz to 1 MHz (uVrms) | at most 300 | 279.3 | | | met |
@@ -104,8 +104,8 @@ At tt, the schematic with its estimated wire loads (the CI run on a clean clone 
 
 | row | schematic | extracted |
 |---|---|---|
-| f0_high (kHz) | 435.7 | 427.2 |
-| f0_ratio | 4.030 | 3.971 |
+| f0_high, -3 dB cutoff in the high range (kHz) | 435.7 | 427.2 |
+| f0_ratio, ratio of the -3 dB cutoffs | 4.030 | 3.971 |
 | thd_high (dB) | -77.5 | -77.4 |
 | gm_linear (mVpp) | 367.6 | 367.9 |
 | noise (uVrms) | 274.8 | 279.3 |
