@@ -2,7 +2,7 @@ Benga datasheet
 ===============
 
 Benga is an anti-alias filter for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
-It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24), with 0 dB gain.
+It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24 with the extracted transconductor), with 0 dB gain.
 A static pin selects a cutoff of 450 kHz or 112.5 kHz, so that the ADC can run at either of two sample rates.
 
 Each of its four identical transconductors is a PMOS pair in weak inversion with rppd degeneration between its sources, folded into NMOS cascodes.
@@ -163,9 +163,9 @@ Power-down and start-up
 
 .. image:: img/startup.png
 
-With en low the IP draws 2.52 uA at ff_hot with 1.14 V and 0.42 to 0.48 uA at the cold points (off_ua of the startup bench in `Crossing runs <crossings.rst>`__, made on 2026-12-24; the ff_hot point is ff_bcs_hot_low).
+With en low the IP draws 2.52 uA at ff_hot with 1.14 V and 0.42 to 0.48 uA at the cold points (off_ua of the startup bench in `Crossing runs <crossings.rst>`__, made on 2026-12-24 with the extracted transconductor; the ff_hot point is ff_bcs_hot_low).
 The bias and vcm cells are off, every mirror of the transconductors is cut off, and small PMOS switches hold the outputs and node A at vdd, so no node floats.
-After a supply ramp with en high, or after en rises, the bias and the output common mode settle within 2 mV in 44.8 us at ss_cold and 48.6 us at ss with 1.26 V and -20 C, counted from the start of a 10 us supply ramp or from the en edge (startup row; 44.8 us in the clean-clone ``.ci/run`` of commit a4e3c18, 48.6 us at point ss_wcs_cold_high of `Crossing runs <crossings.rst>`__, made on 2026-12-24).
+After a supply ramp with en high, or after en rises, the bias and the output common mode settle within 2 mV in 44.8 us at ss_cold and 48.6 us at ss with 1.26 V and -20 C, counted from the start of a 10 us supply ramp or from the en edge (startup row, extracted transconductor; 44.8 us in the clean-clone ``.ci/run`` of commit a4e3c18, 48.6 us at point ss_wcs_cold_high of `Crossing runs <crossings.rst>`__, made on 2026-12-24).
 The curve shows the ramp to 10 us and en low from 60 to 80 us at tt.
 
 The bank switches move the cutoff only while the filter is on. With en low, benga_ctrl clears both banks.

@@ -1,7 +1,7 @@
 Circuit description
 ===================
 
-Benga is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24), with 0 dB gain, for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
+Benga is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `Crossing runs <crossings.rst>`__, made on 2026-12-24 with the extracted transconductor), with 0 dB gain, for the ADC inputs of microcontrollers on IHP SG13G2 at 1.2 V.
 Four identical transconductors and two integrating capacitors set the response.
 A static range pin switches a capacitor bank onto each integrating node, which moves the cutoff from 450 kHz to 112.5 kHz.
 

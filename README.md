@@ -1,7 +1,7 @@
 # Benga
 
 Benga is an anti-alias filter IP for microcontrollers on IHP SG13G2 at 1.2 V.
-It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `make crossings` on 2026-12-24), with 0 dB gain.
+It is a fully differential second-order Gm-C low-pass near Butterworth (Q about 0.78 in the high range: 0.774 to 0.800 at the crossing points of `make crossings` on 2026-12-24, with the extracted transconductor), with 0 dB gain.
 A static range pin sets its cutoff to 450 kHz or 112.5 kHz, so that the MCU's ADC can run at either of two sample rates.
 Each transconductor is a degenerated PMOS pair in weak inversion, linearised by class-AB adaptive biasing.
 A flipped-voltage-follower block raises the tail current only as the pair starts to lose gain.
